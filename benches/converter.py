@@ -1,0 +1,157 @@
+"""Whole-converter transients for the command benches.
+
+Icarus can run one d_cosim instance per ngspice process, so every converter run
+is a deck of its own in a folder of its own.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK = 6.25e-6
+ENABLE_AT = 20e-6
+FIRST_CODE_CLOCKS = 898
+FRAME_CLOCKS = 512
+CODE_BITS = 8
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class RunError(Exception):
+    pass
+
+
+def corner():
+    """The corner that signoff set, from its environment."""
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vddd": float(os.environ["SIGNOFF_VDDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+
+
+def header_lines(path, temp=None):
+    """The corner's header, with its temperature replaced where a run asks for another."""
+    lines = Path(path).read_text().splitlines()
+    if temp is None:
+        return lines
+    return [line for line in lines if not line.lower().startswith(".temp")] + [f".temp {temp:g}"]
+
+
+def top_level():
+    """spice/logmap.spice with its paths resolved for a run folder."""
+    text = (ROOT / "spice/logmap.spice").read_text()
+    text = text.replace("$ROOT/build/logmap_cosim.vvp", "./logmap_cosim.vvp")
+    return text.replace(".include ../build/kit_cells.spice", f".include {ROOT / 'build/kit_cells.spice'}")
+
+
+def stimulus(vdd, vddd, currents, steps=()):
+    """Supplies, clock, enable and the three bench currents.
+
+    Every current source has 1 TOhm and 1 pF beside it and turns on at the enable
+    edge. steps holds (time, amps) changes of the input current after that.
+    """
+    on = ENABLE_AT + 5e-9
+    iin = [(0, 0), (ENABLE_AT, 0), (on, currents["iin"])]
+    for time, amps in steps:
+        iin += [(time, iin[-1][1]), (time + 5e-9, amps)]
+    pwl = " ".join(f"{time:.9g} {amps:.6g}" for time, amps in iin)
+    lines = [
+        f"Vdda vdda 0 {vdd:g}",
+        f"Vddd vddd 0 {vddd:g}",
+        f"Ven en_source 0 pulse(0 {vddd:g} {ENABLE_AT:g} 5n 5n 1 2)",
+        "Ren en_source en 1k",
+        f"Vclk clk_source 0 pulse(0 {vddd:g} 0 5n 5n {CLOCK / 2 - 5e-9:.6g} {CLOCK:g})",
+        "Rclk clk_source clk 1k",
+        f"Iin 0 iin pwl({pwl})",
+    ]
+    for name in ("iref", "ibias"):
+        lines.append(f"I{name} 0 {name} pwl(0 0 {ENABLE_AT:g} 0 {on:.9g} {currents[name]:g})")
+    for name in ("iin", "iref", "ibias"):
+        lines += [f"R{name}_shunt {name} 0 1T", f"C{name}_shunt {name} 0 1p"]
+    return lines
+
+
+def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=()):
+    code = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    half = setting["vddd"] / 2
+    lines = ["* converter run", *header_lines(setting["header"], temp), f".include {setting['netlist']}", top_level()]
+    lines += stimulus(setting["vdd"], setting["vddd"], currents, steps)
+    lines += [f"Xdut vdda vddd 0 iin iref ibias clk en {code} valid over logmap", ".control"]
+    lines.append("save v(en) v(valid) v(over) " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS)) + " " + " ".join(saved))
+    lines.append(f"tran 1u {stop:.6g}")
+    lines += [f"meas tran t_enable when v(en)={half:g} rise=1", f"meas tran t_valid when v(valid)={half:g} rise=1"]
+    lines += list(measures)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_code(setting, at_name, at_time):
+    """Measures that read code, over and valid at one time."""
+    return [f"meas tran {at_name}_{signal} find v({signal}) at={at_time:.9g}"
+            for signal in [f"code{bit}" for bit in range(CODE_BITS)] + ["over", "valid"]]
+
+
+def run(folder, text, ngspice="ngspice"):
+    """Run one deck in its own folder, single-threaded, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    link = folder / "logmap_cosim.vvp"
+    link.unlink(missing_ok=True)
+    model = ROOT / "build/logmap_cosim.vvp"
+    if not model.exists():
+        raise RunError(f"{model} is missing; run make build")
+    link.symlink_to(model)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode:
+        raise RunError(f"ngspice failed in {folder} (exit {done.returncode})")
+    if re.search(r"(?m)^Error|failed!|simulation interrupted|Timestep too small", log, re.I):
+        raise RunError(f"ngspice reported an error in {folder}: see run.log")
+    return log
+
+
+def measures(log):
+    """Every 'name = value' line that ngspice printed; a name printed twice is an error."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^(\w+)\s+=\s+({NUMBER})\b", log):
+        if name.lower() in found:
+            raise RunError(f"{name} was printed twice")
+        found[name.lower()] = float(value)
+    return found
+
+
+def value(values, name):
+    try:
+        return values[name]
+    except KeyError:
+        raise RunError(f"the measure {name} is missing") from None
+
+
+def logic_level(volts, vddd, name):
+    """A digital output read as 0 or 1; one further than 10% of vddd from a rail is refused."""
+    if abs(volts) <= 0.1 * vddd:
+        return 0
+    if abs(volts - vddd) <= 0.1 * vddd:
+        return 1
+    raise RunError(f"{name} is at {volts:.3g} V, between the rails")
+
+
+def code_at(values, at_name, vddd):
+    """The code, over and valid read at one time by the measures of read_code."""
+    bits = [logic_level(value(values, f"{at_name}_code{bit}"), vddd, f"code{bit}") for bit in range(CODE_BITS)]
+    over = logic_level(value(values, f"{at_name}_over"), vddd, "over")
+    valid = logic_level(value(values, f"{at_name}_valid"), vddd, "valid")
+    if not valid:
+        raise RunError(f"valid is low at {at_name}")
+    return sum(bit << index for index, bit in enumerate(bits)), over

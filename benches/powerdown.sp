@@ -1,0 +1,31 @@
+powerdown: analog supply current with the converter disabled
+.include ../spice/logmap.spice
+.param vdd=1.8 vddd=1.8
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Ven en 0 0
+Vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 3.12u 6.25u)
+Rclk clk_source clk 1k
+
+* bench currents stay on, so the power-down clamps carry them
+Iin 0 iin 350n
+Rin_shunt iin 0 1T
+Cin_shunt iin 0 1p
+Iref 0 iref 250p
+Rref_shunt iref 0 1T
+Cref_shunt iref 0 1p
+Ibias 0 ibias 10n
+Rbias_shunt ibias 0 1T
+Cbias_shunt ibias 0 1p
+
+Xdut vdda vddd 0 iin iref ibias clk en code0 code1 code2 code3 code4 code5 code6 code7 valid over logmap
+
+.control
+save i(vdda)
+tran 1u 400u
+meas tran idd avg i(vdda) from=300u to=400u
+let idd_na = -idd * 1e9
+print idd_na
+.endc
+.end

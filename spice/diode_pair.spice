@@ -1,0 +1,9 @@
+* input, reference and precharge diodes
+
+.subckt diode_pair in ref pre vss
+* W0p68L0p68 keeps the recombination base current and its flicker noise low at 250 pA
+XQin vss vss in sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQref vss vss ref sky130_fd_pr__pnp_05v5_W0p68L0p68
+* replica fed from the bias during precharge
+XQpre vss vss pre sky130_fd_pr__pnp_05v5_W0p68L0p68
+.ends diode_pair

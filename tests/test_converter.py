@@ -1,0 +1,73 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import converter
+
+VDDD = 1.8
+
+
+def printed(code, over=0, valid=1, at="first", low=0.002, high=1.797):
+    lines = [f"{at}_code{bit}            =  {high if code >> bit & 1 else low:e} at=  5.6e-03" for bit in range(8)]
+    lines += [f"{at}_over = {high if over else low:e}", f"{at}_valid = {high if valid else low:e}"]
+    return "\n".join(lines) + "\n"
+
+
+class ReadCode(unittest.TestCase):
+    def test_known_codes(self):
+        for code in (0, 1, 11, 128, 243, 255):
+            values = converter.measures(printed(code))
+            self.assertEqual(converter.code_at(values, "first", VDDD), (code, 0))
+
+    def test_bit_order(self):
+        values = converter.measures(printed(1))
+        self.assertEqual(converter.code_at(values, "first", VDDD)[0], 1)
+        values = converter.measures(printed(128))
+        self.assertEqual(converter.code_at(values, "first", VDDD)[0], 128)
+
+    def test_over(self):
+        values = converter.measures(printed(255, over=1))
+        self.assertEqual(converter.code_at(values, "first", VDDD), (255, 1))
+
+    def test_valid_low_is_refused(self):
+        with self.assertRaises(converter.RunError):
+            converter.code_at(converter.measures(printed(11, valid=0)), "first", VDDD)
+
+    def test_mid_rail_bit_is_refused(self):
+        text = printed(11).replace("first_code3            =  1.797000e+00", "first_code3            =  9.000000e-01")
+        with self.assertRaises(converter.RunError):
+            converter.code_at(converter.measures(text), "first", VDDD)
+
+    def test_truncated_log_is_refused(self):
+        text = "\n".join(printed(11).splitlines()[:5])
+        with self.assertRaises(converter.RunError):
+            converter.code_at(converter.measures(text), "first", VDDD)
+
+    def test_garbled_value_is_not_read(self):
+        text = printed(11).replace("first_over = 2.000000e-03", "first_over = nan")
+        with self.assertRaises(converter.RunError):
+            converter.code_at(converter.measures(text), "first", VDDD)
+
+    def test_twice_printed_is_refused(self):
+        with self.assertRaises(converter.RunError):
+            converter.measures(printed(11) + printed(12))
+
+
+class Stimulus(unittest.TestCase):
+    def test_currents_start_at_enable(self):
+        lines = converter.stimulus(1.8, 1.8, {"iin": 11.1e-9, "iref": 250e-12, "ibias": 10e-9})
+        source = next(line for line in lines if line.startswith("Iin "))
+        self.assertIn(f"{converter.ENABLE_AT:g} 0", source)
+        self.assertIn("1.11e-08", source)
+
+    def test_every_current_has_its_shunt(self):
+        lines = converter.stimulus(1.8, 1.8, {"iin": 1e-9, "iref": 250e-12, "ibias": 10e-9})
+        for name in ("iin", "iref", "ibias"):
+            self.assertIn(f"R{name}_shunt {name} 0 1T", lines)
+            self.assertIn(f"C{name}_shunt {name} 0 1p", lines)
+
+
+if __name__ == "__main__":
+    unittest.main()
