@@ -10,7 +10,7 @@ comparator block bench: delay, residual, supply current, follower loop margin
 
 * sequence
 .param vaz=0.9 rise=0.6 slope={2.3m/6.25u}
-.param t_en=20u t_azend={t_en+0.8m} t_int={t_azend+5u} t_de={t_int+0.8m}
+.param t_en=20u t_azend={t_en+2.5m} t_int={t_azend+5u} t_de={t_int+0.8m}
 .param t_cross={t_de+rise/slope} t_az2={t_cross+60u} vaz2={vaz-60u*slope}
 .param t_az2end={t_az2+200u} step=4m slow={slope/16} t_slow={t_az2end+25u}
 .param t_end={t_slow+2*step/slow}
@@ -67,6 +67,7 @@ let loop_deg = 180/pi*cph(loop)
 meas ac f_unity when loop_db=0
 meas ac phase_unity find loop_deg at=f_unity
 let pm_deg = 180 + phase_unity
+print pm_deg
 
 tran 100n $&t_end
 let t_azm = t_azend - 1u
@@ -90,7 +91,7 @@ let trip_offset_ramp_mv = (vo1_trip - vaz)*1e3
 let idd_az_na = idd_az*1e9
 let idd_conv_na = idd_conv*1e9
 let idd_pd_na = idd_pd*1e9
-print delay_us trip_offset_mv trip_offset_ramp_mv idd_az_na idd_conv_na idd_pd_na pm_deg
+print delay_us trip_offset_mv trip_offset_ramp_mv idd_az_na idd_conv_na idd_pd_na
 .endc
 
 .end

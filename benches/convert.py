@@ -1,6 +1,7 @@
 """convert bench: the five test currents from enable, and two frames after silence and after 1 uA."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import converter
 import figures
@@ -12,6 +13,8 @@ I_BIAS = 10e-9
 FIRST_READ = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
 SECOND_READ = FIRST_READ + converter.FRAME_CLOCKS * converter.CLOCK
 STEP_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 3) * converter.CLOCK
+
+WORKERS = 4
 
 # second frame's current after a first frame at another
 RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
@@ -42,19 +45,24 @@ def second_code(setting, name, before, after):
 
 def main():
     setting = converter.corner()
-    codes, overs, times = [], [], {}
-    for name, current in zip(NAMES, CURRENTS):
-        code, over, elapsed = first_code(setting, name, current)
-        codes.append(code)
-        overs.append(over)
-        times[name] = elapsed
+
+    # seven transients, each a process of its own
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        firsts = [pool.submit(first_code, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
+        seconds = {name: pool.submit(second_code, setting, name, before, after)
+                   for name, (before, after) in RECOVERY.items()}
+        results = [job.result() for job in firsts]
+        recoveries = {name: job.result() for name, job in seconds.items()}
+
+    codes = [code for code, _, _ in results]
+    times = {name: elapsed for name, (_, _, elapsed) in zip(NAMES, results)}
+    for name, (code, over, _) in zip(NAMES, results):
         print(f"code_{name} = {code}")
         print(f"over_{name} = {over}")
     pairs = []
     for name, (before, after) in RECOVERY.items():
-        first, first_over, second = second_code(setting, name, before, after)
-        clean = codes[CURRENTS.index(after)]
-        pairs.append((second, clean))
+        first, _, second = recoveries[name]
+        pairs.append((second, codes[CURRENTS.index(after)]))
         print(f"{name}_first_code = {first}")
         print(f"{name}_second_code = {second}")
     print(f"min_step_lsb = {figures.min_step(codes)}")

@@ -49,7 +49,7 @@ def top_level():
     """spice/logmap.spice with its paths resolved for a run folder."""
     text = (ROOT / "spice/logmap.spice").read_text()
     text = text.replace("$ROOT/build/logmap_cosim.vvp", "./logmap_cosim.vvp")
-    return text.replace(".include ../build/kit_cells.spice", f".include {ROOT / 'build/kit_cells.spice'}")
+    return text.replace(".include ../build/kit_cells.spice", "* kit cells come with the corner's netlist")
 
 
 def stimulus(vdd, vddd, currents, steps=()):
@@ -103,7 +103,7 @@ def run(folder, text, ngspice="ngspice"):
     """Run one deck in its own folder, single-threaded, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     link = folder / "logmap_cosim.vvp"
     link.unlink(missing_ok=True)
     model = ROOT / "build/logmap_cosim.vvp"

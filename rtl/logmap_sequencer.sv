@@ -98,38 +98,47 @@ module logmap_sequencer (
   assign pre   = run & pre_window;
   assign boost = run & boost_window;
 
-  // comparator synchroniser
-  logic cmp_meta, cmp_sync;
+  // trip latch
+  // cmp steers ios_out directly so that vo1 stops within one comparator
+  // delay. The first rising edge of cmp in each de-integration is caught by
+  // a flop clocked by cmp itself, so that a trip shorter than a clock still
+  // holds I_os on vo1 until auto-zero. A trip that is already present when
+  // de-integration starts is taken by hold on that clock edge; cmp may be
+  // changing then, and either outcome is a correct code.
+  logic trip_edge, hold, tripped;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
-      cmp_meta <= 1'b0;
-      cmp_sync <= 1'b0;
-    end else begin
-      cmp_meta <= cmp;
-      cmp_sync <= cmp_meta;
-    end
-
-  // hold latch and ios steering
-  // cmp drives ios_out directly so that vo1 stops within one comparator
-  // delay. The latch then keeps I_os off if vo1 drifts back during HOLD.
-  logic hold;
+  always_ff @(posedge cmp or negedge deintegrate)
+    if (!deintegrate)
+      trip_edge <= 1'b0;
+    else
+      trip_edge <= 1'b1;
 
   always_ff @(posedge clk or negedge en)
     if (!en)
       hold <= 1'b0;
-    else if (!deintegrate)
-      hold <= 1'b0;
-    else if (cmp_sync)
-      hold <= 1'b1;
+    else
+      hold <= deintegrate_next & (hold | trip_edge | cmp);
 
-  assign ios_out = ~deintegrate | cmp | hold;
+  assign tripped = cmp | trip_edge | hold;
+  assign ios_out = ~deintegrate | tripped;
+
+  // trip synchroniser
+  logic trip_meta, trip_sync;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      trip_meta <= 1'b0;
+      trip_sync <= 1'b0;
+    end else begin
+      trip_meta <= tripped;
+      trip_sync <= trip_meta;
+    end
 
   // de-integration count
   logic [8:0] count, count_total;
   logic       counting;
 
-  assign counting    = deintegrate & ~cmp_sync & ~hold;
+  assign counting    = deintegrate & ~trip_sync;
   assign count_total = count + {8'd0, counting};
 
   always_ff @(posedge clk or negedge en)
