@@ -116,9 +116,20 @@ def run(folder, text, ngspice="ngspice"):
     (folder / "run.log").write_text(log)
     if done.returncode:
         raise RunError(f"ngspice failed in {folder} (exit {done.returncode})")
-    if re.search(r"(?m)^Error|failed!|simulation interrupted|Timestep too small", log, re.I):
+    if has_error(log):
         raise RunError(f"ngspice reported an error in {folder}: see run.log")
     return log
+
+
+def has_error(log):
+    """True when a log shows an error that voids the run.
+
+    The Icarus shim reports a time reversal when ngspice rejects a time step
+    that the logic has already passed. The logic then waits for the analog
+    time to catch up, so the message alone does not void a run.
+    """
+    pattern = r"(?m)^(?!Error: time reversal \([^)]*\) in Icarus Shim VPI!$)Error|failed!|simulation interrupted|Timestep too small"
+    return re.search(pattern, log, re.I) is not None
 
 
 def measures(log):

@@ -1,24 +1,28 @@
-offset: residual after the power-up auto-zero, from power-down
+offset: transconductor and comparator residual after the power-up auto-zero, from power-down
 .include ../build/kit_cells.spice
 .param vdd=1.8 vddd=1.8
-.param clock=6.25u wake=20u
 
-* power-down until wake, then the sequencer's power-up: precharge 16 clocks,
-* boost 128, az 510, az_cmp 512
-* afterwards: HOLD (window A), integration of a small input (window B),
-* then a slow fall of vo1 through its auto-zero level with vp on a smaller input
-.param t_az_end={wake+510*clock} t_azc_end={wake+512*clock}
-.param t_b={wake+576*clock} t_c={wake+640*clock} t_stop={wake+900*clock}
+* power-up as the sequencer runs it, in clocks after the wake
+.param clock=6.25u wake=20u
+.param t_pre={wake+16*clock} t_boost={wake+128*clock}
+.param t_az={wake+510*clock} t_azc={wake+512*clock}
+.param t_gm={wake+556*clock} t_settled={wake+580*clock} t_fall={wake+604*clock}
+.param t_raw={wake+832*clock} t_raw_boost={wake+896*clock} t_stop={wake+1088*clock}
+.csparam clock={clock} wake={wake} half={vddd/2}
+.csparam t_azc={t_azc} t_settled={t_settled} t_fall={t_fall} t_raw={t_raw} t_stop={t_stop}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
+
+* switch controls, through the kit buffers that drive them in the converter
 Vpd pd_n_src 0 pwl(0 0 {wake} 0 {wake+5n} {vddd})
-Vboost boost_src 0 pwl(0 0 {wake} 0 {wake+5n} {vddd} {wake+128*clock} {vddd} {wake+128*clock+5n} 0)
-Vpre pre_src 0 pwl(0 0 {wake} 0 {wake+5n} {vddd} {wake+16*clock} {vddd} {wake+16*clock+5n} 0)
-Vaz az_src 0 pwl(0 {vddd} {t_az_end} {vddd} {t_az_end+5n} 0)
-Vazc azc_src 0 pwl(0 {vddd} {t_azc_end} {vddd} {t_azc_end+5n} 0)
-Vsel sel_src 0 pwl(0 0 {t_b} 0 {t_b+5n} {vddd})
-Vios ios_src 0 {vddd}
+Vboost boost_src 0 pwl(0 0 {wake} 0 {wake+5n} {vddd} {t_boost} {vddd} {t_boost+5n} 0
++ {t_raw} 0 {t_raw+5n} {vddd} {t_raw_boost} {vddd} {t_raw_boost+5n} 0)
+Vpre pre_src 0 pwl(0 0 {wake} 0 {wake+5n} {vddd} {t_pre} {vddd} {t_pre+5n} 0)
+Vaz az_src 0 pwl(0 {vddd} {t_az} {vddd} {t_az+5n} 0 {t_raw} 0 {t_raw+5n} {vddd})
+Vazc azc_src 0 pwl(0 {vddd} {t_azc} {vddd} {t_azc+5n} 0)
+Vsel sel_src 0 0
+Vios ios_src 0 pwl(0 {vddd} {t_raw} {vddd} {t_raw+5n} 0)
 Rpd pd_n_src pd_n_in 1k
 Rboost boost_src boost_in 1k
 Rpre pre_src pre_in 1k
@@ -34,10 +38,13 @@ Xdazc azc_in 0 0 vddd vddd az_cmp sky130_fd_sc_hd__buf_1
 Xdsel sel_in 0 0 vddd vddd sel sky130_fd_sc_hd__buf_1
 Xdios ios_in 0 0 vddd vddd ios_out sky130_fd_sc_hd__buf_1
 
-* bench currents: 1 TOhm and 1 pF, on at wake; iin equals iref through
-* the power-up, then 2 x iref for window B and iref / 2 for the slow fall
-Iin 0 iin pwl(0 0 {wake} 0 {wake+5n} 250p {wake+512*clock} 250p {wake+512*clock+5n} 500p {t_c} 500p {t_c+5n} 125p)
-Iref 0 iref pwl(0 0 {wake} 0 {wake+5n} 250p)
+* bench currents
+* Iref is doubled for the G_m window, then dropped to 0.8 of its value for the
+* slow fall through the comparator's level. Q_ref alone carries both, so the
+* diode pair's own mismatch cannot stall the fall.
+Iin 0 iin pwl(0 0 {wake} 0 {wake+5n} 250p)
+Iref 0 iref pwl(0 0 {wake} 0 {wake+5n} 250p {t_gm} 250p {t_gm+5n} 500p {t_fall} 500p {t_fall+5n} 200p
++ {t_raw} 200p {t_raw+5n} 250p)
 Ibias 0 ibias pwl(0 0 {wake} 0 {wake+5n} 10n)
 Rin_shunt iin 0 1T
 Cin_shunt iin 0 1p
@@ -50,50 +57,51 @@ Xcore iin iref ibias vo1 vm cin ota cmp_n az az_cmp sel ios_out pd_n boost pre v
 Xcaps vo1 vm cin 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
-* stand-alone transconductor without auto-zero, for the raw offset
-Ipbias_raw pbias_raw 0 2.5n
-Rpbias_raw pbias_raw 0 1T
-XMpbias_raw pbias_raw pbias_raw vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Inbias_raw 0 nbias_raw 2.5n
-Rnbias_raw nbias_raw 0 1T
-XMnbias_raw nbias_raw nbias_raw 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vp_raw vp_raw 0 0.55
-Xraw vp_raw vm_raw vm_raw vdda 0 nbias_raw pbias_raw transconductor
-Cload_raw vm_raw 0 24p
-
-* measured differences
-Bdiode diode 0 v=v(iin)-v(iref)
-Braw raw 0 v=v(vm_raw)-v(vp_raw)
-
-.tran 1u {t_stop}
+.control
+save v(vo1) v(vm) v(xcore.vp) v(iin) v(iref) v(cmp)
+tran 1u $&t_stop
+let diode = v(iin) - v(iref)
+let raw = v(vm) - v(xcore.vp)
 
 * diode pair at equal currents, settled
-.meas tran diode_v avg v(diode) from={wake+448*clock} to={wake+508*clock}
-.meas tran raw_v find v(raw) at={wake+508*clock}
+let from_diode = wake + 448 * clock
+let to_diode = wake + 508 * clock
+meas tran diode_v avg diode from=$&from_diode to=$&to_diode
 
-* window A: HOLD drift, window B: small input
-.meas tran vo1_az find v(vo1) at={t_azc_end}
-.meas tran a_start find v(vo1) at={wake+520*clock}
-.meas tran a_end find v(vo1) at={wake+572*clock}
-.meas tran b_start find v(vo1) at={wake+580*clock}
-.meas tran b_end find v(vo1) at={wake+636*clock}
-.meas tran vd_b avg v(diode) from={wake+580*clock} to={wake+636*clock}
+* drift in HOLD
+let a_from = wake + 516 * clock
+let a_to = wake + 556 * clock
+meas tran a_start find v(vo1) at=$&a_from
+meas tran a_end find v(vo1) at=$&a_to
 
-* slow fall through the auto-zero level
-.meas tran vo1_trip find v(vo1) when v(cmp)={vddd/2} rise=1 from={t_c}
+* integration of a known step of vp
+* The window opens once Q_ref has settled, because vo1 lags vp by about a
+* clock and a window over the rising edge reads G_m low.
+meas tran vref_az avg v(iref) from=$&from_diode to=$&to_diode
+meas tran b_start find v(vo1) at=$&t_settled
+meas tran b_end find v(vo1) at=$&t_fall
+meas tran vref_b avg v(iref) from=$&t_settled to=$&t_fall
 
-.control
-save v(vo1) v(vm) v(iin) v(iref) v(cmp) v(diode) v(raw)
-run
-let slope_a = (a_end - a_start) / (52 * 6.25e-6)
-let slope_b = (b_end - b_start) / (56 * 6.25e-6)
-let gm_over_c = (slope_b - slope_a) / vd_b
-let a_int = gm_over_c * 128 * 6.25e-6
+* comparator trip on the slow fall
+meas tran vo1_az find v(vo1) at=$&t_azc
+meas tran t_trip when v(cmp)=$&half rise=1 from=$&t_fall to=$&t_raw
+meas tran vo1_trip find v(vo1) at=$&t_trip
+
+* follower without I_os, for the offset that auto-zero removes
+let raw_from = t_stop - 8 * clock
+meas tran raw_v avg raw from=$&raw_from to=$&t_stop
+
+let slope_a = (a_end - a_start) / (a_to - a_from)
+let slope_b = (b_end - b_start) / (t_fall - t_settled)
+let gm_over_c = (slope_b - slope_a) / (vref_b - vref_az)
+let a_int = gm_over_c * 128 * clock
 let wlr_mv = 1e3 * slope_a / gm_over_c
 let comparator_mv = 1e3 * (vo1_trip - vo1_az) / a_int
+
+* magnitudes add, since either sign can meet the other in a conversion
 let residual_mv = abs(wlr_mv) + abs(comparator_mv)
 let diode_mv = 1e3 * diode_v
 let raw_mv = 1e3 * abs(raw_v)
-print wlr_mv comparator_mv a_int residual_mv diode_mv raw_mv
+print wlr_mv comparator_mv a_int residual_mv raw_mv diode_mv
 .endc
 .end

@@ -71,3 +71,23 @@ class Stimulus(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LogErrors(unittest.TestCase):
+    def test_clean_log(self):
+        self.assertFalse(converter.has_error("t_valid = 5.6e-03\nNote: Simulation executed from .control section\n"))
+
+    def test_time_reversal_alone_is_accepted(self):
+        log = "Error: time reversal (0.000131257823->0.0001312572746) in Icarus Shim VPI!\n"
+        self.assertFalse(converter.has_error(log))
+
+    def test_other_errors_void_the_run(self):
+        for line in ("Error: no such vector xdut.iin", "doAnalyses: TRAN:  Timestep too small",
+                     "tran simulation(s) aborted", "Error: time reversal in a bridge"):
+            with self.subTest(line=line):
+                expected = "aborted" not in line
+                self.assertEqual(converter.has_error(line + "\n"), expected)
+
+    def test_error_after_time_reversal_is_found(self):
+        log = "Error: time reversal (1->0.9) in Icarus Shim VPI!\nError: measure t_valid failed\n"
+        self.assertTrue(converter.has_error(log))

@@ -1,0 +1,145 @@
+loops: phase margin of the transconductor and comparator auto-zero loops
+.include ../build/kit_cells.spice
+
+* Start the operating point with gmin stepping. At slow_cold with boost on, a
+* direct Newton start settles on a false point with the transconductor's
+* cascode bias near 40 mV and vo1 at the rail, which a transient never reaches.
+.option noopiter
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* auto-zero state, but with the core's own az and az_cmp switches open
+* Both loops are closed below by copies of the same switch, so that a probe can
+* sit between the switch and the node it drives. Opening az_cmp also enables
+* the comparator's gain stage, whose gate adds a few fF to the ota node.
+Vpd pd_n_src 0 {vddd}
+Vboost boost_src 0 0
+Vpre pre_src 0 0
+Vaz az_src 0 0
+Vazc azc_src 0 0
+Vsel sel_src 0 0
+Vios ios_src 0 {vddd}
+Vclose close_src 0 {vddd}
+Rpd pd_n_src pd_n_in 1k
+Rboost boost_src boost_in 1k
+Rpre pre_src pre_in 1k
+Raz az_src az_in 1k
+Razc azc_src azc_in 1k
+Rsel sel_src sel_in_in 1k
+Rios ios_src ios_in 1k
+Rclose close_src close_in 1k
+Xdpd pd_n_in 0 0 vddd vddd pd_n sky130_fd_sc_hd__buf_1
+Xdboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_1
+Xdpre pre_in 0 0 vddd vddd pre sky130_fd_sc_hd__buf_1
+Xdaz az_in 0 0 vddd vddd az sky130_fd_sc_hd__buf_1
+Xdazc azc_in 0 0 vddd vddd az_cmp sky130_fd_sc_hd__buf_1
+Xdsel sel_in_in 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_1
+Xdios ios_in 0 0 vddd vddd ios_out sky130_fd_sc_hd__buf_1
+Xdclose close_in 0 0 vddd vddd close sky130_fd_sc_hd__buf_1
+
+* bench currents
+Iin 0 iin 250p
+Iref 0 iref 250p
+Ibias 0 ibias 10n
+Rin_shunt iin 0 1T
+Cin_shunt iin 0 1p
+Rref_shunt iref 0 1T
+Cref_shunt iref 0 1p
+Rbias_shunt ibias 0 1T
+Cbias_shunt ibias 0 1p
+
+Xcore iin iref ibias vo1 vm cin ota cmp_n az az_cmp sel_in ios_out pd_n boost pre vdda 0 logmap_core
+Xcaps vo1 vm cin 0 integrator
+Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
+
+* transconductor loop, vo1 to vm
+* Middlebrook's double injection: a series voltage and a shunt current at the
+* same point, each in a run of its own. Both probes are 0 at DC, so the
+* operating point is the closed loop's.
+Xclose_transconductor vo1 transconductor_ret close vdda 0 tgate
+Vtransconductor_ret transconductor_ret transconductor_y 0
+Vtransconductor_inj transconductor_x transconductor_y dc 0 ac 0
+Itransconductor_inj 0 transconductor_x dc 0 ac 0
+Vtransconductor_fwd transconductor_x vm 0
+
+* comparator loop, ota to cin
+Xclose_comparator ota comparator_ret close vdda 0 tgate
+Vcomparator_ret comparator_ret comparator_y 0
+Vcomparator_inj comparator_x comparator_y dc 0 ac 0
+Icomparator_inj 0 comparator_x dc 0 ac 0
+Vcomparator_fwd comparator_x cin 0
+
+.control
+save v(vdda) v(vddd) v(xcore.xwlr.tail) v(vo1) v(vm) v(cin) v(ota)
+save v(transconductor_x) v(transconductor_y) i(vtransconductor_ret) i(vtransconductor_fwd)
+save v(comparator_x) v(comparator_y) i(vcomparator_ret) i(vcomparator_fwd)
+
+op
+let tail_vsd_mv = 1e3 * (v(vdda) - v(xcore.xwlr.tail))
+let vo1_az_v = v(vo1)
+let cin_az_v = v(cin)
+set boost_level = $&v(vddd)
+print tail_vsd_mv vo1_az_v cin_az_v
+
+foreach boosted 0 1
+  if $boosted > 0
+    alter vboost dc = $boost_level
+  end
+
+  foreach block transconductor comparator
+    alter v{$block}_inj acmag = 1
+    alter i{$block}_inj acmag = 0
+    ac dec 40 1 100meg
+    let tv = -v({$block}_y) / v({$block}_x)
+    set voltage_plot = $curplot
+
+    alter v{$block}_inj acmag = 0
+    alter i{$block}_inj acmag = 1
+    ac dec 40 1 100meg
+    let ti = -i(v{$block}_ret) / i(v{$block}_fwd)
+    let tv = {$voltage_plot}.tv
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    alter i{$block}_inj acmag = 0
+
+    * A loop that feeds back positively starts near 180 deg. The phase is
+    * shifted so that its low-frequency value lies in (-270, 90], which makes
+    * such a loop read as a margin near or below zero.
+    let loop_mag = mag(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    let loop_phase = loop_phase - 360 * ceil((loop_phase[0] - 90) / 360)
+    let above = loop_mag gt 1
+    let points = length(above)
+    let falls = (above[0, points - 2] - above[1, points - 1]) gt 0
+    let crossings = mean(falls) * (points - 1)
+
+    * print nothing without a unity crossing, so that the row fails
+    if crossings > 0
+      let index = vector(points - 1)
+      let first = vecmin(falls * index + (1 - falls) * points)
+      let frequency_lo = real(frequency[first])
+      let frequency_hi = real(frequency[first + 1])
+      let gain_lo = ln(loop_mag[first])
+      let gain_hi = ln(loop_mag[first + 1])
+      let share = gain_lo / (gain_lo - gain_hi)
+      let unity = frequency_lo * (frequency_hi / frequency_lo) ^ share
+      let phase = loop_phase[first] + share * (loop_phase[first + 1] - loop_phase[first])
+      let margin = 180 + phase
+      let dc_gain_db = db(loop_mag[0])
+      if $boosted > 0
+        let pm_{$block}_boost_deg = margin
+        let unity_{$block}_boost_hz = unity
+        print pm_{$block}_boost_deg unity_{$block}_boost_hz
+      else
+        let pm_{$block}_deg = margin
+        let unity_{$block}_hz = unity
+        let loop_gain_{$block}_db = dc_gain_db
+        print pm_{$block}_deg unity_{$block}_hz loop_gain_{$block}_db
+      end
+    else
+      echo no unity crossing in the $block loop
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,114 @@
+"""power bench: one steady frame at 11.1 nA on transistors, plus the sequencer's library power."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import converter
+import supply
+
+I_IN = 11.1e-9
+I_REF = 250e-12
+I_BIAS = 10e-9
+AUTOZERO_CLOCKS = 128
+CODE_READ = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
+STOP = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + converter.FRAME_CLOCKS + 8) * converter.CLOCK
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
+LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
+SCRIPTS = converter.ROOT / "scripts"
+
+
+def frame_measures():
+    # The edge that loads the first code also closes az, so the rise of valid starts
+    # the auto-zero phase of the steady frame.
+    return [
+        "let frame_start = t_valid",
+        f"let autozero_end = t_valid + {AUTOZERO_CLOCKS * converter.CLOCK:.9g}",
+        f"let frame_end = t_valid + {converter.FRAME_CLOCKS * converter.CLOCK:.9g}",
+        "meas tran vdda_frame_a avg i(vdda) from=$&frame_start to=$&frame_end",
+        "meas tran vddd_frame_a avg i(vddd) from=$&frame_start to=$&frame_end",
+        "meas tran vddd_autozero_a avg i(vddd) from=$&frame_start to=$&autozero_end",
+    ]
+
+
+def transistor_frame(setting):
+    measures = converter.read_code(setting, "frame", CODE_READ) + frame_measures()
+    text = converter.deck(setting, {"iin": I_IN, "iref": I_REF, "ibias": I_BIAS}, STOP,
+                          measures=measures, saved=["i(vdda)", "i(vddd)"])
+    values = converter.measures(converter.run(setting["folder"] / "frame", text))
+    valid_at = converter.value(values, "t_valid")
+    if not 0 < valid_at < CODE_READ:
+        raise converter.RunError(f"valid rose at {valid_at:g} s, after the code was read")
+    code, over = converter.code_at(values, "frame", setting["vddd"])
+    if over:
+        raise converter.RunError("11.1 nA reads as over-range")
+    return values, code
+
+
+def tool(command, folder, name, **settings):
+    environment = dict(os.environ, **{key: str(value) for key, value in settings.items()})
+    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise converter.RunError(f"{name} failed in {folder} (exit {done.returncode}); see {name}.log")
+    return log
+
+
+def synthesise(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    tool(["yosys", "-q", "-c", str(SCRIPTS / "sequencer_synth.tcl")], folder, "yosys",
+         LIBERTY=LIBERTY, RTL=converter.ROOT / "rtl/logmap_sequencer.sv",
+         NETLIST=folder / "netlist.v", STAT=folder / "cells.txt")
+
+
+def library_power(folder, code):
+    # Gate-level run of one steady frame, with cmp tripping half a clock into the
+    # count that the transistor run gave.
+    tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
+          str(SCRIPTS / "sequencer_activity.sv"), "netlist.v", *map(str, CELL_MODELS)], folder, "iverilog")
+    log = tool(["vvp", "-n", "activity.vvp", f"+trip={code + 0.5:g}", "+vcd=frame.vcd"], folder, "vvp")
+    frame = re.search(r"(?m)^frame code = (\d+)$", log)
+    if not frame or int(frame[1]) != code:
+        raise converter.RunError(f"the gate-level frame does not give code {code}; see vvp.log")
+
+    report = tool(["sta", "-no_splash", "-exit", str(SCRIPTS / "sequencer_power.tcl")], folder, "sta",
+                  LIBERTY=LIBERTY, NETLIST="netlist.v", VCD="frame.vcd")
+    if supply.annotated_pins(report) == 0:
+        raise converter.RunError("OpenSTA took no activity from frame.vcd")
+    return supply.library_power_uw(report)
+
+
+def main():
+    setting = converter.corner()
+    logic = setting["folder"] / "logic"
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        frame = pool.submit(transistor_frame, setting)
+        netlist = pool.submit(synthesise, logic)
+        values, code = frame.result()
+        netlist.result()
+    logic_uw = library_power(logic, code)
+
+    analog_uw = supply.supply_power_uw(converter.value(values, "vdda_frame_a"), setting["vdd"])
+    cells_uw = supply.supply_power_uw(converter.value(values, "vddd_frame_a"), setting["vddd"])
+    autozero_na = supply.supply_current_na(converter.value(values, "vddd_autozero_a"))
+    print(f"code_11n1 = {code}")
+    print(f"vddd_autozero_na = {autozero_na:.4g}")
+    print(f"analog_uw = {analog_uw:.4g}")
+    print(f"digital_cells_uw = {cells_uw:.4g}")
+    print(f"logic_uw = {logic_uw:.4g}")
+    print(f"total_uw = {analog_uw + cells_uw + logic_uw:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (converter.RunError, ValueError, OSError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

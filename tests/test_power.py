@@ -1,0 +1,81 @@
+import re
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import power
+import supply
+
+REPORT = (Path(__file__).resolve().parent / "cases/sequencer_report_power.txt").read_text()
+
+
+class SupplyPower(unittest.TestCase):
+    def test_known_power(self):
+        self.assertAlmostEqual(supply.supply_power_uw(-82.1e-9, 1.8), 0.14778, places=5)
+        self.assertAlmostEqual(supply.supply_current_na(-1.97e-9), 1.97, places=6)
+
+    def test_supply_scales_the_power(self):
+        self.assertAlmostEqual(supply.supply_power_uw(-82.1e-9, 0.9), 0.07389, places=5)
+
+    def test_wrong_sign_is_refused(self):
+        with self.assertRaises(ValueError):
+            supply.supply_power_uw(82.1e-9, 1.8)
+        with self.assertRaises(ValueError):
+            supply.supply_current_na(1.97e-9)
+
+    def test_no_supply_is_refused(self):
+        with self.assertRaises(ValueError):
+            supply.supply_power_uw(-82.1e-9, 0)
+
+
+class LibraryPower(unittest.TestCase):
+    def test_known_report(self):
+        self.assertAlmostEqual(supply.library_power_uw(REPORT), 0.29127, places=5)
+        self.assertEqual(supply.annotated_pins(REPORT), 573)
+
+    def test_truncated_report_is_refused(self):
+        for cut in (REPORT[:REPORT.index("Total ")], REPORT[:REPORT.index("100.0%")], ""):
+            with self.assertRaises(ValueError):
+                supply.library_power_uw(cut)
+
+    def test_garbled_total_is_refused(self):
+        total = "2.7839e-07 1.2205e-08 6.7117e-10 2.9127e-07"
+        for wrong in ("2.7839e-07 1.2205e-08 6.7117e-10 2.9127",
+                      "2.7839e-07 1.2205e-08 6.7117e-10 5.8254e-07",
+                      "1.2205e-08 6.7117e-10 2.9127e-07"):
+            with self.assertRaises(ValueError):
+                supply.library_power_uw(REPORT.replace(total, wrong))
+
+    def test_tool_warning_is_refused(self):
+        with self.assertRaises(ValueError):
+            supply.library_power_uw("Warning: clock clk vcd period 12500 differs from SDC clock period 6250\n" + REPORT)
+
+    def test_missing_activity_is_refused(self):
+        with self.assertRaises(ValueError):
+            supply.annotated_pins(REPORT.replace("Annotated 573 pin activities.", ""))
+
+
+class FrameWindow(unittest.TestCase):
+    def windows(self):
+        lines = power.frame_measures()
+        offsets = {name: float(offset) for name, offset in
+                   (re.match(r"let (\w+) = t_valid \+ (\S+)$", line).groups() for line in lines if "+" in line)}
+        return lines, offsets
+
+    def test_window_lengths(self):
+        _, offsets = self.windows()
+        self.assertAlmostEqual(offsets["autozero_end"], 0.8e-3, places=9)
+        self.assertAlmostEqual(offsets["frame_end"], 3.2e-3, places=9)
+
+    def test_each_average_has_its_window(self):
+        lines, _ = self.windows()
+        averages = {line.split()[2]: line for line in lines if line.startswith("meas")}
+        self.assertIn("i(vdda) from=$&frame_start to=$&frame_end", averages["vdda_frame_a"])
+        self.assertIn("i(vddd) from=$&frame_start to=$&frame_end", averages["vddd_frame_a"])
+        self.assertIn("i(vddd) from=$&frame_start to=$&autozero_end", averages["vddd_autozero_a"])
+
+
+if __name__ == "__main__":
+    unittest.main()
