@@ -45,11 +45,20 @@ def header_lines(path, temp=None):
     return [line for line in lines if not line.lower().startswith(".temp")] + [f".temp {temp:g}"]
 
 
-def top_level():
-    """spice/logmap.spice with its paths resolved for a run folder."""
+def top_level(netlist):
+    """spice/logmap.spice with its paths resolved for a run folder.
+
+    The kit cells come from build/ unless the corner's netlist holds them.
+    """
     text = (ROOT / "spice/logmap.spice").read_text()
     text = text.replace("$ROOT/build/logmap_cosim.vvp", "./logmap_cosim.vvp")
-    return text.replace(".include ../build/kit_cells.spice", "* kit cells come with the corner's netlist")
+    cells = Path(netlist).read_text().lower() if Path(netlist).exists() else ""
+    kit = ROOT / "build/kit_cells.spice"
+    if ".subckt sky130_fd_sc_hd__" in cells:
+        return text.replace(".include ../build/kit_cells.spice", "* kit cells come with the corner's netlist")
+    if not kit.exists():
+        raise RunError(f"{kit} is missing; run make build")
+    return text.replace(".include ../build/kit_cells.spice", f".include {kit}")
 
 
 def stimulus(vdd, vddd, currents, steps=()):
@@ -82,7 +91,7 @@ def stimulus(vdd, vddd, currents, steps=()):
 def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=()):
     code = " ".join(f"code{bit}" for bit in range(CODE_BITS))
     half = setting["vddd"] / 2
-    lines = ["* converter run", *header_lines(setting["header"], temp), f".include {setting['netlist']}", top_level()]
+    lines = ["* converter run", *header_lines(setting["header"], temp), f".include {setting['netlist']}", top_level(setting["netlist"])]
     lines += stimulus(setting["vdd"], setting["vddd"], currents, steps)
     lines += [f"Xdut vdda vddd 0 iin iref ibias clk en {code} valid over logmap", ".control"]
     lines.append("save v(en) v(valid) v(over) " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS)) + " " + " ".join(saved))

@@ -9,10 +9,11 @@ loops: phase margin of the transconductor and comparator auto-zero loops
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* auto-zero state, but with the core's own az and az_cmp switches open
+* auto-zero state, with the core's own az and az_cmp switches open
 * Both loops are closed below by copies of the same switch, so that a probe can
-* sit between the switch and the node it drives. Opening az_cmp also enables
-* the comparator's gain stage, whose gate adds a few fF to the ota node.
+* sit between the switch and the node it drives. Holding az_cmp low also
+* enables the comparator's gain stage, which adds its gate and Miller
+* capacitance (some fF) to the ota node beside the 2 pF of C_couple.
 Vpd pd_n_src 0 {vddd}
 Vboost boost_src 0 0
 Vpre pre_src 0 0
@@ -54,9 +55,10 @@ Xcaps vo1 vm cin 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
 * transconductor loop, vo1 to vm
-* Middlebrook's double injection: a series voltage and a shunt current at the
-* same point, each in a run of its own. Both probes are 0 at DC, so the
-* operating point is the closed loop's.
+* Loop gain by double injection (R. D. Middlebrook, Measurement of loop gain
+* in feedback systems, Int. J. Electronics, 1975): a series voltage and a shunt
+* current at one point, each in a run of its own. Both probes are 0 at DC, so
+* the operating point is the closed loop's.
 Xclose_transconductor vo1 transconductor_ret close vdda 0 tgate
 Vtransconductor_ret transconductor_ret transconductor_y 0
 Vtransconductor_inj transconductor_x transconductor_y dc 0 ac 0
@@ -125,7 +127,7 @@ foreach boosted 0 1
       let unity = frequency_lo * (frequency_hi / frequency_lo) ^ share
       let phase = loop_phase[first] + share * (loop_phase[first + 1] - loop_phase[first])
       let margin = 180 + phase
-      let dc_gain_db = db(loop_mag[0])
+      let low_gain_db = db(loop_mag[0])
       if $boosted > 0
         let pm_{$block}_boost_deg = margin
         let unity_{$block}_boost_hz = unity
@@ -133,7 +135,7 @@ foreach boosted 0 1
       else
         let pm_{$block}_deg = margin
         let unity_{$block}_hz = unity
-        let loop_gain_{$block}_db = dc_gain_db
+        let loop_gain_{$block}_db = low_gain_db
         print pm_{$block}_deg unity_{$block}_hz loop_gain_{$block}_db
       end
     else

@@ -1,12 +1,15 @@
 noise: input-referred noise sampled on C_az at the end of auto-zero
 .include ../build/kit_cells.spice
+
 * KLU breaks .noise in this ngspice build
 .options sparse
+* start with gmin stepping, as the loops bench does
 .option noopiter
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
+* auto-zero state, the core's own switches closed
 Vpd pd_n_src 0 {vddd}
 Vboost boost_src 0 0
 Vpre pre_src 0 0
@@ -29,6 +32,7 @@ Xdazc azc_in 0 0 vddd vddd az_cmp sky130_fd_sc_hd__buf_1
 Xdsel sel_in_in 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_1
 Xdios ios_in 0 0 vddd vddd ios_out sky130_fd_sc_hd__buf_1
 
+* bench currents, iref is the noise input
 Iin 0 iin 250p
 Iref 0 iref dc 250p ac 1
 Ibias 0 ibias 10n
@@ -48,6 +52,8 @@ Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 * when az opens. It is an estimate, because ngspice has no periodic noise
 * analysis and cannot sample the switch opening.
 .control
+* 20 points a decade: 10 read 9% high, 50 agrees within 0.1%
+* The trailing 1 keeps each device's contribution in the noise2 plot.
 noise v(vm) iref dec 20 1 10meg 1
 setplot noise2
 let input_uvrms = 1e6 * onoise_total
@@ -56,6 +62,6 @@ print input_uvrms
 * largest contributors, device totals and their generators
 print all > contributions.txt
 echo "largest contributors to v(vm), V rms from 1 Hz to 10 MHz:"
-shell grep '^onoise_total[._]' contributions.txt | sed -e 's/ = /  /' | sort -g -r -k2 | head -24
+shell grep "^onoise_total[._]" contributions.txt | sort -g -r -k3 | head -24 | tr "=" ":"
 .endc
 .end

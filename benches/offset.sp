@@ -6,10 +6,15 @@ offset: transconductor and comparator residual after the power-up auto-zero, fro
 .param clock=6.25u wake=20u
 .param t_pre={wake+16*clock} t_boost={wake+128*clock}
 .param t_az={wake+510*clock} t_azc={wake+512*clock}
+
+* measurement windows
 .param t_gm={wake+556*clock} t_settled={wake+580*clock} t_fall={wake+604*clock}
-.param t_raw={wake+832*clock} t_raw_boost={wake+896*clock} t_stop={wake+1088*clock}
+.param t_raw={wake+864*clock} t_raw_boost={wake+928*clock} t_stop={wake+1120*clock}
 .csparam clock={clock} wake={wake} half={vddd/2}
 .csparam t_azc={t_azc} t_settled={t_settled} t_fall={t_fall} t_raw={t_raw} t_stop={t_stop}
+
+* the default tolerances move the comparator part by about 0.01 mV
+.options reltol=1e-5 abstol=1e-15
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -83,14 +88,19 @@ meas tran b_end find v(vo1) at=$&t_fall
 meas tran vref_b avg v(iref) from=$&t_settled to=$&t_fall
 
 * comparator trip on the slow fall
+* The fall crosses the comparator's level about 290 clocks after az_cmp opens,
+* within the de-integration of a first conversion, so the trip includes the
+* drift of cin since auto-zero.
 meas tran vo1_az find v(vo1) at=$&t_azc
 meas tran t_trip when v(cmp)=$&half rise=1 from=$&t_fall to=$&t_raw
 meas tran vo1_trip find v(vo1) at=$&t_trip
 
 * follower without I_os, for the offset that auto-zero removes
+* This includes the systematic part at the follower's output level.
 let raw_from = t_stop - 8 * clock
 meas tran raw_v avg raw from=$&raw_from to=$&t_stop
 
+* input referral
 let slope_a = (a_end - a_start) / (a_to - a_from)
 let slope_b = (b_end - b_start) / (t_fall - t_settled)
 let gm_over_c = (slope_b - slope_a) / (vref_b - vref_az)
@@ -98,7 +108,7 @@ let a_int = gm_over_c * 128 * clock
 let wlr_mv = 1e3 * slope_a / gm_over_c
 let comparator_mv = 1e3 * (vo1_trip - vo1_az) / a_int
 
-* magnitudes add, since either sign can meet the other in a conversion
+* magnitudes add, which bounds either sign
 let residual_mv = abs(wlr_mv) + abs(comparator_mv)
 let diode_mv = 1e3 * diode_v
 let raw_mv = 1e3 * abs(raw_v)

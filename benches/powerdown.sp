@@ -1,6 +1,5 @@
 powerdown: analog supply current with the converter disabled
 .include ../spice/logmap.spice
-.param vdd=1.8 vddd=1.8
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

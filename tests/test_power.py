@@ -32,7 +32,7 @@ class SupplyPower(unittest.TestCase):
 
 class LibraryPower(unittest.TestCase):
     def test_known_report(self):
-        self.assertAlmostEqual(supply.library_power_uw(REPORT), 0.29127, places=5)
+        self.assertAlmostEqual(supply.library_power_uw(REPORT), 0.29114, places=5)
         self.assertEqual(supply.annotated_pins(REPORT), 573)
 
     def test_truncated_report_is_refused(self):
@@ -41,10 +41,10 @@ class LibraryPower(unittest.TestCase):
                 supply.library_power_uw(cut)
 
     def test_garbled_total_is_refused(self):
-        total = "2.7839e-07 1.2205e-08 6.7117e-10 2.9127e-07"
-        for wrong in ("2.7839e-07 1.2205e-08 6.7117e-10 2.9127",
-                      "2.7839e-07 1.2205e-08 6.7117e-10 5.8254e-07",
-                      "1.2205e-08 6.7117e-10 2.9127e-07"):
+        total = "2.7832e-07 1.2146e-08 6.7808e-10 2.9114e-07"
+        for wrong in ("2.7832e-07 1.2146e-08 6.7808e-10 2.9114",
+                      "2.7832e-07 1.2146e-08 6.7808e-10 5.8228e-07",
+                      "1.2146e-08 6.7808e-10 2.9114e-07"):
             with self.assertRaises(ValueError):
                 supply.library_power_uw(REPORT.replace(total, wrong))
 
