@@ -120,11 +120,15 @@ def run(folder, text, ngspice="ngspice"):
         raise RunError(f"{model} is missing; run make build")
     link.symlink_to(model)
     (folder / "deck.sp").write_text(text)
-    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode:
-        raise RunError(f"ngspice failed in {folder} (exit {done.returncode})")
+    # wait4 rather than communicate, to keep the run's own CPU time
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    log = (folder / "run.log").read_text()
+    code = process.returncode = os.waitstatus_to_exitcode(status)
+    if code:
+        raise RunError(f"ngspice failed in {folder} (exit {code})")
     if has_error(log):
         raise RunError(f"ngspice reported an error in {folder}: see run.log")
     return log

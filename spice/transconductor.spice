@@ -36,13 +36,15 @@ XMn2o fold d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.
 XMp3 fold fold vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp3o push fold vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output cascodes for the integrator's DC gain; wide, so each drops little
-XMnc out ncas pull vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpc out pcas push vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output cascodes for the integrator's DC gain; wide and short, so each
+* leaves its mirror about 0.1 V or more
+XMnc out ncas pull vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpc out pcas push vdda sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* cascode bias, one unit each into narrow long diodes
+* cascode bias, one unit each into narrow diodes
+* L=20 diodes stopped a transient at slow, 70 C with a singular matrix.
 XMncs ncas pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpcs pcas nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpcd pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpcd pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends transconductor
