@@ -22,15 +22,26 @@ The converter is dual-slope. The input current and a 250 pA reference each drop 
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads (no layout exists yet), from `signoff run signoff/logmap.toml` as run by CI unless another run is named. The real-number model, the extracted core and the sequencer's flow are not built yet, so their rows stand on the pending list.
+Every figure below is from the schematic (junction areas and estimated wire loads, no layout yet) and from the CI run of `signoff run signoff/logmap.toml` recorded at the end of this file. The real-number model, the extracted core and the sequencer's flow are not built yet, so their rows are on the pending list.
 
-| Figure | Limit | Typical | Slow, 0 C, 1.62 V | Fast, 70 C, 1.98 V | Source |
+| Figure | Limit | Typical | Slow, 0 C, 1.62 V | Fast, 70 C, 1.98 V | Bench |
 |---|---|---|---|---|---|
-| codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | rising | RESULT | RESULT | RESULT | convert, schematic |
-| best-fit error | ±4 LSB at typical | RESULT | | | convert, schematic |
-| enable to first valid code | ≤ 6.4 ms | RESULT | RESULT | RESULT | convert, schematic |
-| second code after silence or 1 uA | ≤ 1 LSB (own row) | RESULT | RESULT | RESULT | convert, schematic |
-| power-down current | ≤ 100 nA at fast | RESULT | RESULT | RESULT | powerdown, schematic |
+| codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | rising | CODES_T | CODES_S | CODES_F | convert |
+| smallest code step | at least 1 LSB | STEP_T | STEP_S | STEP_F | convert |
+| best-fit error | at most 4 LSB, typical | FIT_T | FIT_S | FIT_F | convert |
+| enable to first valid code | at most 6.4 ms | 5.61 ms | 5.61 ms | 5.61 ms | convert |
+| second code after silence or 1 uA | at most 1 LSB (project row) | REC_T | REC_S | REC_F | convert |
+| 350 nA code over 5 mismatch samples, over flag | over never set (project row) | FS_T | FS_S | FS_F | fullscale |
+| residual offset after auto-zero, 20 samples | at most 0.35 mV, slow and fast | | OFF_S | OFF_F | offset |
+| transconductor loop phase margin | at least 60 deg | PMT_T | PMT_S | PMT_F | loops |
+| comparator loop phase margin | at least 60 deg | PMC_T | PMC_S | PMC_F | loops |
+| transconductor tail V_SD | (headroom, 4 U_T) | TAIL_T | TAIL_S | TAIL_F | loops |
+| input-referred noise at the end of auto-zero (.noise estimate) | at most 100 uVrms | NOI_T | NOI_S | NOI_F | noise |
+| supply power, 312.5 S/s | at most 6 uW, typical | POW_T | | | power |
+| power-down current | at most 100 nA, fast | PD_T | PD_S | PD_F | powerdown |
+| 11.1 nA code drift, 0 to 70 C | at most 4 LSB | DR_T | DR_S | DR_F | tempco |
+
+The codes rise at every corner and the first code is always valid at 5.61 ms. Three rows are missed and stay open with their reasons in `signoff/pending`: the second code after silence or 1 uA (the boost moves the transconductor's auto-zero point, see `doc/failure_boost_handover.rst`), the residual offset at fast, 70 C (the auto-zero switches leak, see `doc/failure_switch_leak.rst`), and the mid-scale drift (the transconductor's linear range is not proportional to temperature in the kit's models, see `doc/failure_linear_range_tempco.rst`).
 
 ## Pins
 
