@@ -8,9 +8,9 @@ import figures
 
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
 NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
-I_REF = 250e-12
-I_BIAS = 10e-9
-FIRST_READ = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
+I_REF = converter.I_REF
+I_BIAS = converter.I_BIAS
+FIRST_READ = converter.FIRST_READ
 SECOND_READ = FIRST_READ + converter.FRAME_CLOCKS * converter.CLOCK
 STEP_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 3) * converter.CLOCK
 
@@ -21,15 +21,7 @@ RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
 
 
 def first_code(setting, name, current):
-    folder = setting["folder"] / f"code_{name}"
-    text = converter.deck(setting, {"iin": current, "iref": I_REF, "ibias": I_BIAS}, FIRST_READ + 2e-6,
-                          measures=converter.read_code(setting, "first", FIRST_READ))
-    values = converter.measures(converter.run(folder, text))
-    code, over = converter.code_at(values, "first", setting["vddd"])
-    valid_at = converter.value(values, "t_valid")
-    if not 0 < valid_at < FIRST_READ:
-        raise converter.RunError(f"valid rose at {valid_at:g} s, after the code was read")
-    return code, over, valid_at - converter.value(values, "t_enable")
+    return converter.first_code(setting, setting["folder"] / f"code_{name}", current)
 
 
 def second_code(setting, name, before, after):

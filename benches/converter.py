@@ -15,6 +15,9 @@ ENABLE_AT = 20e-6
 FIRST_CODE_CLOCKS = 898
 FRAME_CLOCKS = 512
 CODE_BITS = 8
+FIRST_READ = ENABLE_AT + (FIRST_CODE_CLOCKS + 6) * CLOCK
+I_REF = 250e-12
+I_BIAS = 10e-9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -179,3 +182,15 @@ def code_at(values, at_name, vddd):
     if not valid:
         raise RunError(f"valid is low at {at_name}")
     return sum(bit << index for index, bit in enumerate(bits)), over
+
+
+def first_code(setting, folder, current, temp=None):
+    """The first code after enable at one input current, as (code, over, seconds from enable to valid)."""
+    text = deck(setting, {"iin": current, "iref": I_REF, "ibias": I_BIAS}, FIRST_READ + 2e-6, temp=temp,
+                measures=read_code(setting, "first", FIRST_READ))
+    values = measures(run(folder, text))
+    valid_at = value(values, "t_valid")
+    if not 0 < valid_at < FIRST_READ:
+        raise RunError(f"valid rose at {valid_at:g} s in {Path(folder).name}, after the code was read")
+    code, over = code_at(values, "first", setting["vddd"])
+    return code, over, valid_at - value(values, "t_enable")

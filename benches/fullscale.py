@@ -5,22 +5,12 @@ import sys
 import converter
 
 I_IN = 350e-9
-I_REF = 250e-12
-I_BIAS = 10e-9
-READ_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
+READ_AT = converter.FIRST_READ
 
 
 def main():
     setting = converter.corner()
-    text = converter.deck(setting, {"iin": I_IN, "iref": I_REF, "ibias": I_BIAS}, READ_AT + 2e-6,
-                          measures=converter.read_code(setting, "first", READ_AT))
-    values = converter.measures(converter.run(setting["folder"] / "code_350n", text))
-    code, over = converter.code_at(values, "first", setting["vddd"])
-
-    valid_at = converter.value(values, "t_valid")
-    if not 0 < valid_at < READ_AT:
-        raise converter.RunError(f"valid rose at {valid_at:g} s, after the code was read")
-
+    code, over, _ = converter.first_code(setting, setting["folder"] / "code_350n", I_IN)
     print(f"code_350n = {code}")
     print(f"over_350n = {over}")
 

@@ -11,8 +11,8 @@ import converter
 import supply
 
 I_IN = 11.1e-9
-I_REF = 250e-12
-I_BIAS = 10e-9
+I_REF = converter.I_REF
+I_BIAS = converter.I_BIAS
 AUTOZERO_CLOCKS = 128
 CODE_READ = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
 STOP = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + converter.FRAME_CLOCKS + 8) * converter.CLOCK

@@ -5,12 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import converter
 
-I_REF = 250e-12
-I_BIAS = 10e-9
 CURRENTS = {"11n1": 11.1e-9, "350n": 350e-9}
 COLD = 0.0
 HOT = 70.0
-READ_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
 WORKERS = 2
 
 
@@ -34,14 +31,8 @@ def fullscale_ppm_per_c(cold, hot, span=HOT - COLD):
 
 
 def first_code(setting, name, current, temp):
-    folder = setting["folder"] / f"code_{name}_{temp:g}c"
-    text = converter.deck(setting, {"iin": current, "iref": I_REF, "ibias": I_BIAS}, READ_AT + 2e-6,
-                          temp=temp, measures=converter.read_code(setting, "first", READ_AT))
-    values = converter.measures(converter.run(folder, text))
-    valid_at = converter.value(values, "t_valid")
-    if not 0 < valid_at < READ_AT:
-        raise converter.RunError(f"valid rose at {valid_at:g} s in {folder.name}, after the code was read")
-    return converter.code_at(values, "first", setting["vddd"])
+    code, over, _ = converter.first_code(setting, setting["folder"] / f"code_{name}_{temp:g}c", current, temp=temp)
+    return code, over
 
 
 def main():

@@ -66,7 +66,7 @@ Second reading of the plan
    * - DR8
      - Auto-zero removes offset but not gain. A 3 mV threshold difference between the I_b and I_os mirrors raises the gain 8.5%, and with only 4.9% margin above the worst corner 350 nA reads 255 with over set.
      - Loses the top 2 dB of the range on ordinary parts
-     - The case holds, and the spread is larger than the mirrors alone give, because the transconductor's offset moves its auto-zero point along a curved characteristic. Five seeded samples a corner spread the 350 nA code by about 7% either way (220 to 252 at fast, 70 C with the 350 nA code at 226 without mismatch). I_os was raised about 8%, so that the nominal code at fast, 70 C is near 210 and three standard deviations stay below 255.
+     - The case holds, and the spread is larger than the mirrors alone give, because the transconductor's offset moves its auto-zero point along a curved characteristic. Five seeded samples a corner spread the 350 nA code by about 7% either way (220 to 252 at fast, 70 C with the 350 nA code at 226 without mismatch). I_os was raised about 8%, so that the nominal code at fast, 70 C is 207, and the five samples there now read 198 to 214.
      - fullscale bench, five mismatch samples at every corner, held by the project row fullscale_headroom (over_350n must stay 0)
    * - DR9
      - The count ran while the synchronised cmp was untripped. If vo1 drifts back in HOLD (residual offset and sampled noise over 245 clocks at 350 pA) cmp untrips, I_os returns to the dump node and the count resumes.

@@ -26,22 +26,22 @@ Every figure below is from the schematic (junction areas and estimated wire load
 
 | Figure | Limit | Typical | Slow, 0 C, 1.62 V | Fast, 70 C, 1.98 V | Bench |
 |---|---|---|---|---|---|
-| codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | rising | CODES_T | CODES_S | CODES_F | convert |
-| smallest code step | at least 1 LSB | STEP_T | STEP_S | STEP_F | convert |
-| best-fit error | at most 4 LSB, typical | FIT_T | FIT_S | FIT_F | convert |
+| codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | rising | 9, 53, 99, 147, 197 | 9, 50, 94, 140, 187 | 8, 52, 102, 154, 207 | convert |
+| smallest code step | at least 1 LSB | 44 LSB | 41 LSB | 44 LSB | convert |
+| best-fit error | at most 4 LSB, typical | 2.06 LSB | 2.22 LSB | 3.43 LSB | convert |
 | enable to first valid code | at most 6.4 ms | 5.61 ms | 5.61 ms | 5.61 ms | convert |
-| second code after silence or 1 uA | at most 1 LSB (project row) | REC_T | REC_S | REC_F | convert |
-| 350 nA code over 5 mismatch samples, over flag | over never set (project row) | FS_T | FS_S | FS_F | fullscale |
-| residual offset after auto-zero, 20 samples | at most 0.35 mV, slow and fast | | OFF_S | OFF_F | offset |
-| transconductor loop phase margin | at least 60 deg | PMT_T | PMT_S | PMT_F | loops |
-| comparator loop phase margin | at least 60 deg | PMC_T | PMC_S | PMC_F | loops |
-| transconductor tail V_SD | (headroom, 4 U_T) | TAIL_T | TAIL_S | TAIL_F | loops |
-| input-referred noise at the end of auto-zero (.noise estimate) | at most 100 uVrms | NOI_T | NOI_S | NOI_F | noise |
-| supply power, 312.5 S/s | at most 6 uW, typical | POW_T | | | power |
-| power-down current | at most 100 nA, fast | PD_T | PD_S | PD_F | powerdown |
-| 11.1 nA code drift, 0 to 70 C | at most 4 LSB | DR_T | DR_S | DR_F | tempco |
+| second code after silence or 1 uA | at most 1 LSB (project row) | 4 LSB | 8 LSB | 1 LSB | convert |
+| 350 nA code over five mismatch samples, and over | over never set (project row) | 189 to 204, never set | 179 to 195, never set | 198 to 214, never set | fullscale |
+| residual offset after auto-zero, 20 samples | at most 0.35 mV, slow and fast | | 0.39 mV worst, 3 of 20 over | 0.63 mV worst, 8 of 20 over | offset |
+| transconductor loop phase margin | at least 60 deg | 90.4 deg | 90.4 deg | 90.1 deg | loops |
+| comparator loop phase margin | at least 60 deg | 91.5 deg | 91.6 deg | 91.4 deg | loops |
+| transconductor tail V_SD | (headroom, 4 U_T) | 774 mV | 240 mV | 1422 mV | loops |
+| input-referred noise at the end of auto-zero (.noise estimate) | at most 100 uVrms | 92.7 uV | 90.0 uV | 95.5 uV | noise |
+| supply power, 312.5 S/s | at most 6 uW, typical | 0.44 uW | | | power |
+| power-down current | at most 100 nA, fast | | | 9.94 nA | powerdown |
+| 11.1 nA code drift, 0 to 70 C | at most 4 LSB | 13 LSB | 12 LSB | 10 LSB | tempco |
 
-The codes rise at every corner and the first code is always valid at 5.61 ms. Three rows are missed and stay open with their reasons in `signoff/pending`: the second code after silence or 1 uA (the boost moves the transconductor's auto-zero point, see `doc/failure_boost_handover.rst`), the residual offset at fast, 70 C (the auto-zero switches leak, see `doc/failure_switch_leak.rst`), and the mid-scale drift (the transconductor's linear range is not proportional to temperature in the kit's models, see `doc/failure_linear_range_tempco.rst`).
+The codes rise at every corner and the first code is always valid at 5.61 ms. Three rows are missed and stay open with their reasons in `signoff/pending`: the second code after silence or 1 uA (the boost moves the transconductor's auto-zero point, see `doc/failure_boost_handover.rst`), the residual offset after auto-zero at both corners (the auto-zero switches leak at 70 C and the transconductor keeps a residual, see `doc/failure_switch_leak.rst`), and the mid-scale drift (the transconductor's linear range is not proportional to temperature in the kit's models, see `doc/failure_linear_range_tempco.rst`).
 
 ## Pins
 
