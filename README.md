@@ -74,8 +74,8 @@ CI (`.ci/run`) builds everything from source and runs `make test`. Its wall time
 
 | Run | Time |
 |---|---|
-| CI wall time, 8 cores | RESULT |
-| longest ngspice run (one whole-converter transient) | RESULT |
+| CI wall time, 8 cores (`.ci/run` on a clean clone, empty HOME) | 630 s |
+| longest ngspice run, CPU time (two-frame converter transient, silence then 350 pA, typical) | 141 s |
 
 ## Documents
 
