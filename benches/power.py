@@ -14,7 +14,7 @@ I_IN = 11.1e-9
 I_REF = converter.I_REF
 I_BIAS = converter.I_BIAS
 AUTOZERO_CLOCKS = 128
-CODE_READ = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 6) * converter.CLOCK
+CODE_READ = converter.FIRST_READ
 STOP = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + converter.FRAME_CLOCKS + 8) * converter.CLOCK
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
