@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read against the specification before any circuit was drawn, and later again after the first netlists. Each finding below is kept with its failing case, its severity, the fix taken in the design and the bench or run that now covers it. Figures quoted here come from the runs named in the last column, at the typical corner unless a corner is named.
+The plan was read against the specification before any circuit was drawn, and later again after the first netlists. Each finding below is kept with its failing case, its severity, the fix taken in the design and the bench or run that now covers it. Figures quoted here come from schematic simulations in the runs named in the last column (the CI run of the sign-off configuration), at the typical corner unless a corner is named.
 
 Findings on the plan
 --------------------

@@ -18,3 +18,5 @@ The step comes from the devices, not from the mirrors. A degenerated lvt pair dr
      - 4 LSB after 1 uA, but 10 LSB after silence, since the slew is halved
 
 The 4x boost is kept, and the project's recovery row stays open. A fix needs the follower loop to settle faster than the integrator capacitance allows, or a boost that leaves the transconductor's operating point unchanged.
+
+The codes here come from schematic simulations of the whole converter (two-frame runs through benches/converter.py at the typical corner), and the auto-zero points from operating points of the core on the schematic.
