@@ -7,14 +7,22 @@ module logmap_sequencer (
   output logic       az,
   output logic       az_cmp,
   output logic       sel_in,
-  output logic       ios_out,
   output logic       pd_n,
   output logic       boost,
   output logic       pre,
+  output logic       plate_zero,
+  output logic       plate_low,
+  output logic       plate_high,
+  output logic       plate_ref,
+  output logic       clamp,
   output logic [7:0] code,
   output logic       valid,
   output logic       over
 );
+
+  localparam int POWERUP   = 512;
+  localparam int FRAME     = 512;
+  localparam int STEP_BITS = $clog2(POWERUP > FRAME ? POWERUP : FRAME);
 
   // reset synchroniser
   // en must be held low while vddd ramps, because en is the only reset.
@@ -30,15 +38,16 @@ module logmap_sequencer (
     end
 
   // frame counter
-  logic [8:0] step, step_next;
-  logic       startup, startup_next;
+  logic [STEP_BITS-1:0] step, step_next;
+  logic                 startup, startup_next, last_step;
 
-  assign step_next    = run ? step + 9'd1 : 9'd0;
-  assign startup_next = run ? startup & ~&step : 1'b1;
+  assign last_step    = startup ? step == STEP_BITS'(POWERUP - 1) : step == STEP_BITS'(FRAME - 1);
+  assign step_next    = run && !last_step ? step + 1'b1 : '0;
+  assign startup_next = run ? startup & ~last_step : 1'b1;
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
-      step    <= 9'd0;
+      step    <= '0;
       startup <= 1'b1;
     end else begin
       step    <= step_next;
@@ -46,36 +55,40 @@ module logmap_sequencer (
     end
 
   // phase decode of the next step
-  // The switch controls are registered so that az and az_cmp never glitch
-  // while C_az holds its charge. Their reset values are those of power-up
-  // step 0, so the decode input is steady until run rises.
-  logic integrate_next, deintegrate_next, autozero_next;
+  // The switch controls are registered so that az, az_cmp and the plate
+  // levels never glitch while C_az holds its charge. Their reset values are
+  // those of power-up step 0, so the decode input is steady until run rises.
+  logic low_next, high_next, deintegrate_next, autozero_next, count_window_next;
   logic pre_next, boost_next, az_next, az_cmp_next;
 
   always_comb begin
-    integrate_next   = 1'b0;
-    deintegrate_next = 1'b0;
-    autozero_next    = 1'b0;
-    pre_next         = 1'b0;
-    boost_next       = 1'b0;
-    az_next          = 1'b0;
-    az_cmp_next      = 1'b0;
+    low_next          = 1'b0;
+    high_next         = 1'b0;
+    deintegrate_next  = 1'b0;
+    autozero_next     = 1'b0;
+    count_window_next = 1'b0;
+    pre_next          = 1'b0;
+    boost_next        = 1'b0;
+    az_next           = 1'b0;
+    az_cmp_next       = 1'b0;
     if (startup_next) begin
-      pre_next    = step_next < 9'd16;
-      boost_next  = step_next < 9'd128;
-      az_next     = step_next < 9'd510;
+      pre_next    = step_next < 16;
+      boost_next  = step_next < 128;
+      az_next     = step_next < POWERUP - 2;
       az_cmp_next = 1'b1;
     end else begin
-      integrate_next   = step_next < 9'd128;
-      deintegrate_next = step_next >= 9'd128 && step_next < 9'd384;
-      autozero_next    = step_next >= 9'd384;
-      boost_next       = autozero_next && step_next < 9'd448;
-      az_next          = autozero_next && step_next < 9'd510;
-      az_cmp_next      = autozero_next;
+      low_next          = step_next < 64;
+      high_next         = step_next >= 64 && step_next < 128;
+      deintegrate_next  = step_next >= 128 && step_next < 384;
+      autozero_next     = step_next >= 384;
+      count_window_next = step_next >= 130 && step_next < 385;
+      boost_next        = autozero_next && step_next < 448;
+      az_next           = autozero_next && step_next < 510;
+      az_cmp_next       = autozero_next;
     end
   end
 
-  logic pre_window, boost_window, deintegrate;
+  logic pre_window, boost_window, deintegrate, count_window;
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
@@ -84,14 +97,20 @@ module logmap_sequencer (
       az           <= 1'b1;
       az_cmp       <= 1'b1;
       sel_in       <= 1'b0;
+      plate_low    <= 1'b0;
+      plate_high   <= 1'b0;
       deintegrate  <= 1'b0;
+      count_window <= 1'b0;
     end else begin
       pre_window   <= pre_next;
       boost_window <= boost_next;
       az           <= az_next;
       az_cmp       <= az_cmp_next;
-      sel_in       <= integrate_next;
+      sel_in       <= high_next;
+      plate_low    <= low_next;
+      plate_high   <= high_next;
       deintegrate  <= deintegrate_next;
+      count_window <= count_window_next;
     end
 
   assign pd_n  = run;
@@ -99,12 +118,12 @@ module logmap_sequencer (
   assign boost = run & boost_window;
 
   // trip latch
-  // cmp steers ios_out directly so that vo1 stops within one comparator
-  // delay. The first rising edge of cmp in each de-integration is caught by
-  // a flop clocked by cmp itself, so that a trip shorter than a clock still
-  // holds I_os on vo1 until auto-zero. A trip that is already present when
-  // de-integration starts is taken by hold on that clock edge; cmp may be
-  // changing then, and either outcome is a correct code.
+  // cmp takes the plate back to zero directly, so that vo1 stops within one
+  // comparator delay. The first rising edge of cmp in each de-integration is
+  // caught by a flop clocked by cmp itself, so that a trip shorter than a
+  // clock still holds the plate at zero until auto-zero. A trip that is
+  // already present when de-integration starts is taken by hold on that clock
+  // edge. cmp may be changing then, and either outcome is a correct code.
   logic trip_edge, hold, tripped;
 
   always_ff @(posedge cmp or negedge deintegrate)
@@ -119,8 +138,14 @@ module logmap_sequencer (
     else
       hold <= deintegrate_next & (hold | trip_edge | cmp);
 
-  assign tripped = cmp | trip_edge | hold;
-  assign ios_out = ~deintegrate | tripped;
+  assign tripped    = cmp | trip_edge | hold;
+  assign plate_ref  = deintegrate & ~tripped;
+  assign plate_zero = ~(plate_low | plate_high | plate_ref);
+
+  // The clamp parks cmp low once the trip is latched, so cmp falls again
+  // shortly after every trip. It is taken from the latch and not from cmp,
+  // so that it stays on after cmp falls.
+  assign clamp = deintegrate & (trip_edge | hold);
 
   // trip synchroniser
   logic trip_meta, trip_sync;
@@ -135,42 +160,40 @@ module logmap_sequencer (
     end
 
   // de-integration count
-  logic [8:0] count, count_total;
+  // The count window is de-integration delayed by the two synchroniser
+  // clocks, so a trip in de-integration clock k stops the count at exactly k.
+  logic [7:0] count, count_total;
   logic       counting;
 
-  assign counting    = deintegrate & ~trip_sync;
-  assign count_total = count + {8'd0, counting};
+  assign counting    = count_window & ~trip_sync;
+  assign count_total = count + {7'd0, counting};
 
   always_ff @(posedge clk or negedge en)
     if (!en)
-      count <= 9'd0;
-    else if (!deintegrate)
-      count <= 9'd0;
+      count <= 8'd0;
+    else if (!count_window)
+      count <= 8'd0;
     else
       count <= count_total;
 
   // code register
-  // The count includes the two synchroniser clocks, so they are taken off
-  // here. A trip after clock 253 of de-integration is not seen before the
-  // update and reads as over-range.
-  logic deintegrate_end;
+  // The code loads at the end of the count window, one clock into auto-zero,
+  // because a trip in the last de-integration clocks is still in the
+  // synchroniser when de-integration ends. Code 255 is a full window, which
+  // only a missing trip before de-integration clock 255 gives.
+  logic count_end;
 
-  assign deintegrate_end = deintegrate & ~deintegrate_next;
+  assign count_end = count_window & ~count_window_next;
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       code  <= 8'd0;
       over  <= 1'b0;
       valid <= 1'b0;
-    end else if (deintegrate_end) begin
-      over  <= count_total[8];
+    end else if (count_end) begin
+      code  <= count_total;
+      over  <= &count_total;
       valid <= 1'b1;
-      if (count_total[8])
-        code <= 8'd255;
-      else if (count_total < 9'd2)
-        code <= 8'd0;
-      else
-        code <= count_total[7:0] - 8'd2;
     end
 
 endmodule

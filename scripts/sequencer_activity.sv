@@ -5,11 +5,13 @@ module sequencer_activity;
   localparam real PERIOD = 6250.0;
   localparam real ENABLE_AT = 20000.0;
   localparam int  FRAME = 512;
+  localparam real PARK_DELAY = 200.0;
 
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic       cmp = 1'b0;
-  logic       az, az_cmp, sel_in, ios_out, pd_n, boost, pre, valid, over;
+  logic       az, az_cmp, sel_in, pd_n, boost, pre, clamp, valid, over;
+  logic       plate_zero, plate_low, plate_high, plate_ref;
   logic [7:0] code;
   real        trip;
   string      dump;
@@ -19,8 +21,8 @@ module sequencer_activity;
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator model
-  // cmp trips a fixed time into each de-integration and stays high until
-  // az_cmp clamps it, as the transistor comparator does
+  // cmp trips a fixed time into each de-integration and falls a comparator
+  // delay after clamp or az_cmp parks it, as the transistor comparator does
   always @(negedge sel_in)
     if (pd_n) begin
       #(trip * PERIOD);
@@ -28,8 +30,8 @@ module sequencer_activity;
         cmp = 1'b1;
     end
 
-  always @(posedge az_cmp)
-    cmp = 1'b0;
+  always @(posedge clamp or posedge az_cmp)
+    cmp <= #(PARK_DELAY) 1'b0;
 
   // one steady frame
   // The dump runs from the edge that loads the first code to the same edge
