@@ -3,7 +3,8 @@ powerdown: analog supply current with the converter disabled
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Ven en 0 0
+Ven en_source 0 0
+Ren en_source en 1k
 Vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 3.12u 6.25u)
 Rclk clk_source clk 1k
 
