@@ -1,7 +1,7 @@
 KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_1
 RTL = rtl/logmap_cosim.sv rtl/logmap_sequencer.sv
 
-.PHONY: all build convert test unit sequencer signoff clean
+.PHONY: all build convert test unit sequencer signoff dc-check clean
 
 all: convert
 
@@ -15,8 +15,13 @@ build/kit_cells.spice: scripts/kit_cells.py
 	@mkdir -p build
 	python3 scripts/kit_cells.py $@ $(KIT_CELLS)
 
+# signoff sim exits 1 while a row is open; the figures are what this target is for
 convert: build
-	signoff sim signoff/logmap.toml convert --corner typical
+	signoff sim signoff/logmap.toml convert --corner typical | tee build/convert.txt
+	@grep -q "fit_error_lsb=" build/convert.txt || { echo "make: convert printed no codes" >&2; exit 1; }
+
+dc-check:
+	python3 scripts/ratio_dc.py
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

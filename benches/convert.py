@@ -1,4 +1,5 @@
-"""convert bench: the five test currents from enable, and two frames after silence and after 1 uA."""
+"""convert bench: the five test currents from enable with a steady second code each, and two
+frames after silence and after 1 uA."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,59 +9,64 @@ import figures
 
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
 NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
-I_REF = converter.I_REF
-I_BIAS = converter.I_BIAS
 FIRST_READ = converter.FIRST_READ
 SECOND_READ = FIRST_READ + converter.FRAME_CLOCKS * converter.CLOCK
 STEP_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 3) * converter.CLOCK
-
-WORKERS = 4
+READS = [("first", FIRST_READ), ("second", SECOND_READ)]
 
 # second frame's current after a first frame at another
 RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
 
 
-def first_code(setting, name, current):
-    return converter.first_code(setting, setting["folder"] / f"code_{name}", current)
+# tail headroom where it is least, in the second half of the first full-scale integration
+HALF_START = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS - 385 - 64) * converter.CLOCK
+HALF_END = HALF_START + 64 * converter.CLOCK
+TAIL = ["let tail_vsd = v(vdda) - v(xdut.xcore.xwlr.tail)",
+        f"meas tran tail_vsd_min min tail_vsd from={HALF_START:.9g} to={HALF_END:.9g}"]
 
 
-def second_code(setting, name, before, after):
-    folder = setting["folder"] / f"recovery_{name}"
-    measures = converter.read_code(setting, "first", FIRST_READ) + converter.read_code(setting, "second", SECOND_READ)
-    text = converter.deck(setting, {"iin": before, "iref": I_REF, "ibias": I_BIAS}, SECOND_READ + 2e-6,
-                          steps=[(STEP_AT, after)], measures=measures)
-    values = converter.measures(converter.run(folder, text))
-    first, first_over = converter.code_at(values, "first", setting["vddd"])
-    second, _ = converter.code_at(values, "second", setting["vddd"])
-    return first, first_over, second
+def two_codes(setting, name, current):
+    extra, saved = (TAIL, ["v(vdda)", "v(xdut.xcore.xwlr.tail)"]) if name == "350n" else ((), ())
+    return converter.codes(setting, setting["folder"] / f"code_{name}", current, READS, extra=extra, saved=saved)
+
+
+def recovered(setting, name, before, after):
+    return converter.codes(setting, setting["folder"] / f"recovery_{name}", before, READS, steps=[(STEP_AT, after)])
 
 
 def main():
     setting = converter.corner()
 
     # seven transients, each a process of its own
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        firsts = [pool.submit(first_code, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
-        seconds = {name: pool.submit(second_code, setting, name, before, after)
+    with ThreadPoolExecutor(max_workers=converter.workers()) as pool:
+        steady = [pool.submit(two_codes, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
+        seconds = {name: pool.submit(recovered, setting, name, before, after)
                    for name, (before, after) in RECOVERY.items()}
-        results = [job.result() for job in firsts]
+        results = [job.result() for job in steady]
         recoveries = {name: job.result() for name, job in seconds.items()}
 
-    codes = [code for code, _, _ in results]
-    times = {name: elapsed for name, (_, _, elapsed) in zip(NAMES, results)}
-    for name, (code, over, _) in zip(NAMES, results):
-        print(f"code_{name} = {code}")
-        print(f"over_{name} = {over}")
+    firsts = [first for ((first, _), _), _, _ in results]
     pairs = []
+    for name, (((first, over), (second, _)), _, _) in zip(NAMES, results):
+        print(f"code_{name} = {first}")
+        print(f"over_{name} = {over}")
+        print(f"second_code_{name} = {second}")
+        pairs.append((first, second))
+    times = {name: elapsed for name, (_, elapsed, _) in zip(NAMES, results)}
+
+    recovery_pairs = []
     for name, (before, after) in RECOVERY.items():
-        first, _, second = recoveries[name]
-        pairs.append((second, codes[CURRENTS.index(after)]))
+        ((first, _), (second, _)), _, _ = recoveries[name]
+        recovery_pairs.append((second, firsts[CURRENTS.index(after)]))
         print(f"{name}_first_code = {first}")
         print(f"{name}_second_code = {second}")
-    print(f"min_step_lsb = {figures.min_step(codes)}")
-    print(f"fit_error_lsb = {figures.fit_error(CURRENTS, codes):.3f}")
+    print(f"min_step_lsb = {figures.min_step(firsts)}")
+    print(f"fit_error_lsb = {figures.fit_error(CURRENTS, firsts):.3f}")
     print(f"first_code_ms = {max(times['350p'], times['350n']) * 1e3:.4f}")
-    print(f"recovery_lsb = {figures.worst_distance(pairs)}")
+    print(f"first_to_steady_lsb = {figures.worst_distance(pairs)}")
+    print(f"recovery_lsb = {figures.worst_distance(recovery_pairs)}")
+    tail = converter.value(results[NAMES.index("350n")][2], "tail_vsd_min")
+    print(f"tail_vsd_min_mv = {tail * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 6.25e-6
 ENABLE_AT = 20e-6
-FIRST_CODE_CLOCKS = 898
+FIRST_CODE_CLOCKS = 899
 FRAME_CLOCKS = 512
 CODE_BITS = 8
 FIRST_READ = ENABLE_AT + (FIRST_CODE_CLOCKS + 6) * CLOCK
@@ -184,13 +184,27 @@ def code_at(values, at_name, vddd):
     return sum(bit << index for index, bit in enumerate(bits)), over
 
 
-def first_code(setting, folder, current, temp=None):
-    """The first code after enable at one input current, as (code, over, seconds from enable to valid)."""
-    text = deck(setting, {"iin": current, "iref": I_REF, "ibias": I_BIAS}, FIRST_READ + 2e-6, temp=temp,
-                measures=read_code(setting, "first", FIRST_READ))
+def codes(setting, folder, current, reads, temp=None, ibias=I_BIAS, steps=(), extra=(), saved=()):
+    """Codes read at several times of one run from enable, as a list of (code, over),
+    and the seconds from enable to valid. extra holds further measures, whose values
+    come back in the dict given as the third item."""
+    stop = max(at for _, at in reads) + 2e-6
+    reading = [line for name, at in reads for line in read_code(setting, name, at)]
+    text = deck(setting, {"iin": current, "iref": I_REF, "ibias": ibias}, stop, steps=steps, temp=temp,
+                measures=reading + list(extra), saved=saved)
     values = measures(run(folder, text))
     valid_at = value(values, "t_valid")
-    if not 0 < valid_at < FIRST_READ:
+    if not 0 < valid_at < min(at for _, at in reads):
         raise RunError(f"valid rose at {valid_at:g} s in {Path(folder).name}, after the code was read")
-    code, over = code_at(values, "first", setting["vddd"])
-    return code, over, valid_at - value(values, "t_enable")
+    return [code_at(values, name, setting["vddd"]) for name, _ in reads], valid_at - value(values, "t_enable"), values
+
+
+def first_code(setting, folder, current, temp=None, ibias=I_BIAS):
+    """The first code after enable at one input current, as (code, over, seconds from enable to valid)."""
+    (first,), elapsed, _ = codes(setting, folder, current, [("first", FIRST_READ)], temp=temp, ibias=ibias)
+    return first[0], first[1], elapsed
+
+
+def workers():
+    """Transients run side by side, one thread each, as many as the machine has cores."""
+    return max(1, os.cpu_count() or 1)

@@ -20,7 +20,11 @@ Vpre pre_src 0 0
 Vaz az_src 0 0
 Vazc azc_src 0 0
 Vsel sel_src 0 0
-Vios ios_src 0 {vddd}
+Vzero zero_src 0 {vddd}
+Vlow low_src 0 0
+Vhigh high_src 0 0
+Vref ref_src 0 0
+Vclamp clamp_src 0 0
 Vclose close_src 0 {vddd}
 Rpd pd_n_src pd_n_in 1k
 Rboost boost_src boost_in 1k
@@ -28,7 +32,11 @@ Rpre pre_src pre_in 1k
 Raz az_src az_in 1k
 Razc azc_src azc_in 1k
 Rsel sel_src sel_in_in 1k
-Rios ios_src ios_in 1k
+Rzero zero_src zero_in 1k
+Rlow low_src low_in 1k
+Rhigh high_src high_in 1k
+Rref ref_src ref_in 1k
+Rclamp clamp_src clamp_in 1k
 Rclose close_src close_in 1k
 Xdpd pd_n_in 0 0 vddd vddd pd_n sky130_fd_sc_hd__buf_1
 Xdboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_1
@@ -36,7 +44,11 @@ Xdpre pre_in 0 0 vddd vddd pre sky130_fd_sc_hd__buf_1
 Xdaz az_in 0 0 vddd vddd az sky130_fd_sc_hd__buf_1
 Xdazc azc_in 0 0 vddd vddd az_cmp sky130_fd_sc_hd__buf_1
 Xdsel sel_in_in 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_1
-Xdios ios_in 0 0 vddd vddd ios_out sky130_fd_sc_hd__buf_1
+Xdzero zero_in 0 0 vddd vddd plate_zero sky130_fd_sc_hd__buf_1
+Xdlow low_in 0 0 vddd vddd plate_low sky130_fd_sc_hd__buf_1
+Xdhigh high_in 0 0 vddd vddd plate_high sky130_fd_sc_hd__buf_1
+Xdref ref_in 0 0 vddd vddd plate_ref sky130_fd_sc_hd__buf_1
+Xdclamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_1
 Xdclose close_in 0 0 vddd vddd close sky130_fd_sc_hd__buf_1
 
 * bench currents
@@ -50,8 +62,10 @@ Cref_shunt iref 0 1p
 Rbias_shunt ibias 0 1T
 Cbias_shunt ibias 0 1p
 
-Xcore iin iref ibias vo1 vm cin ota cmp_n az az_cmp sel_in ios_out pd_n boost pre vdda 0 logmap_core
-Xcaps vo1 vm cin 0 integrator
+Xcore iin iref ibias pbias ipre lad_low lad_zero lad_ref lad_high plate vo1 vm cin ota cmp_n
++ az az_cmp sel_in pre plate_low plate_zero plate_ref plate_high clamp pd_n vdda 0 logmap_core
+Xbias ibias pbias ipre pre pd_n boost lad_low lad_zero lad_ref lad_high vdda 0 bias
+Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
 * transconductor loop, vo1 to vm

@@ -1,4 +1,4 @@
-noise: input-referred noise sampled on C_az at the end of auto-zero
+noise: input-referred noise sampled on C_az and C_couple at the end of auto-zero
 .include ../build/kit_cells.spice
 
 * KLU breaks .noise in this ngspice build
@@ -6,31 +6,45 @@ noise: input-referred noise sampled on C_az at the end of auto-zero
 * start with gmin stepping, as the loops bench does
 .option noopiter
 
+.param clock=6.25u
+.csparam clock={clock}
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* auto-zero state, the core's own switches closed
+* auto-zero state, the core's own switches closed, plate on lad_zero
 Vpd pd_n_src 0 {vddd}
 Vboost boost_src 0 0
 Vpre pre_src 0 0
 Vaz az_src 0 {vddd}
 Vazc azc_src 0 {vddd}
 Vsel sel_src 0 0
-Vios ios_src 0 {vddd}
+Vzero zero_src 0 {vddd}
+Vlow low_src 0 0
+Vhigh high_src 0 0
+Vref ref_src 0 0
+Vclamp clamp_src 0 0
 Rpd pd_n_src pd_n_in 1k
 Rboost boost_src boost_in 1k
 Rpre pre_src pre_in 1k
 Raz az_src az_in 1k
 Razc azc_src azc_in 1k
 Rsel sel_src sel_in_in 1k
-Rios ios_src ios_in 1k
+Rzero zero_src zero_in 1k
+Rlow low_src low_in 1k
+Rhigh high_src high_in 1k
+Rref ref_src ref_in 1k
+Rclamp clamp_src clamp_in 1k
 Xdpd pd_n_in 0 0 vddd vddd pd_n sky130_fd_sc_hd__buf_1
 Xdboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_1
 Xdpre pre_in 0 0 vddd vddd pre sky130_fd_sc_hd__buf_1
 Xdaz az_in 0 0 vddd vddd az sky130_fd_sc_hd__buf_1
 Xdazc azc_in 0 0 vddd vddd az_cmp sky130_fd_sc_hd__buf_1
 Xdsel sel_in_in 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_1
-Xdios ios_in 0 0 vddd vddd ios_out sky130_fd_sc_hd__buf_1
+Xdzero zero_in 0 0 vddd vddd plate_zero sky130_fd_sc_hd__buf_1
+Xdlow low_in 0 0 vddd vddd plate_low sky130_fd_sc_hd__buf_1
+Xdhigh high_in 0 0 vddd vddd plate_high sky130_fd_sc_hd__buf_1
+Xdref ref_in 0 0 vddd vddd plate_ref sky130_fd_sc_hd__buf_1
+Xdclamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_1
 
 * bench currents, iref is the noise input
 Iin 0 iin 250p
@@ -43,25 +57,62 @@ Cref_shunt iref 0 1p
 Rbias_shunt ibias 0 1T
 Cbias_shunt ibias 0 1p
 
-Xcore iin iref ibias vo1 vm cin ota cmp_n az az_cmp sel_in ios_out pd_n boost pre vdda 0 logmap_core
-Xcaps vo1 vm cin 0 integrator
+Xcore iin iref ibias pbias ipre lad_low lad_zero lad_ref lad_high plate vo1 vm cin ota cmp_n
++ az az_cmp sel_in pre plate_low plate_zero plate_ref plate_high clamp pd_n vdda 0 logmap_core
+Xbias ibias pbias ipre pre pd_n boost lad_low lad_zero lad_ref lad_high vdda 0 bias
+Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
-* Output noise on vm while az and az_cmp are closed, integrated from 1 Hz to
-* 10 MHz. In the follower vm tracks vp, so this is the noise that C_az holds
-* when az opens. It is an estimate, because ngspice has no periodic noise
-* analysis and cannot sample the switch opening.
+* integrator gain, for referring the comparator's sample to the input
+* A copy of the transconductor and its capacitors, on a bias of its own and
+* sharing no node with the core, auto-zeros as a follower, then its plate
+* falls 1 mV and vo1 integrates for the 128 clocks of integration.
+Ibias_gain 0 ibias_gain 10n
+Rbias_gain ibias_gain 0 1T
+Xbias_gain ibias_gain pbias_gain ipre_gain 0 vdda 0 gain_low gain_zero gain_ref gain_high vdda 0 bias
+Igain_diode 0 gain_vp 250p
+XQgain 0 0 gain_vp sky130_fd_pr__pnp_05v5_W0p68L0p68
+Xwlr_gain gain_vp gain_vm gain_vo1 vdda 0 ibias_gain pbias_gain transconductor
+Xaz_gain gain_vo1 gain_vm gain_az vdda 0 tgate
+Vgain_az gain_az_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+Rgain_az gain_az_src gain_az 1k
+Vgain_plate gain_plate_src 0 pwl(0 1 2u 1 2.005u 0.999)
+Rgain_plate gain_plate_src gain_plate 1k
+Xcaps_gain gain_vo1 gain_vm gain_cin gain_plate gain_l1 gain_l2 gain_l3 gain_l4 0 integrator
+Rgain_cin gain_cin 0 1T
+Rgain_l1 gain_l1 0 1T
+Rgain_l2 gain_l2 0 1T
+Rgain_l3 gain_l3 0 1T
+Rgain_l4 gain_l4 0 1T
+
+* Output noise of what each capacitor holds when its switch opens, integrated
+* from 1 Hz to 10 MHz: vm less the plate on C_az, and cin less vo1 on C_couple.
+* The second is divided by the integrator gain. Both are estimates, because
+* ngspice has no periodic noise analysis and cannot sample a switch opening.
 .control
 * 20 points a decade: 10 read 9% high, 50 agrees within 0.1%
 * The trailing 1 keeps each device's contribution in the noise2 plot.
-noise v(vm) iref dec 20 1 10meg 1
+noise v(vm, plate) iref dec 20 1 10meg 1
 setplot noise2
-let input_uvrms = 1e6 * onoise_total
-print input_uvrms
+let transconductor_uvrms = 1e6 * onoise_total
+print all > contributions.txt
+
+noise v(cin, vo1) iref dec 20 1 10meg 1
+setplot noise4
+let comparator_uvrms = 1e6 * onoise_total
+
+tran 1u 806u
+let gain_from = 3u
+let gain_to = 3u + 128 * clock
+meas tran vo1_from find v(gain_vo1) at=$&gain_from
+meas tran vo1_to find v(gain_vo1) at=$&gain_to
+let integrator_gain = abs(vo1_to - vo1_from) / 1m
+let comparator_input_uvrms = noise4.comparator_uvrms / integrator_gain
+let input_uvrms = sqrt(noise2.transconductor_uvrms^2 + comparator_input_uvrms^2)
+print noise2.transconductor_uvrms noise4.comparator_uvrms integrator_gain comparator_input_uvrms input_uvrms
 
 * largest contributors, device totals and their generators
-print all > contributions.txt
-echo "largest contributors to v(vm), V rms from 1 Hz to 10 MHz:"
+echo "largest contributors to v(vm, plate), V rms from 1 Hz to 10 MHz:"
 shell grep "^onoise_total[._]" contributions.txt | sort -g -r -k3 | head -24 | tr "=" ":"
 .endc
 .end

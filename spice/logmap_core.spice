@@ -1,19 +1,20 @@
-* converter core, everything but the capacitors
+* converter core, drawn: diodes, ladder, transconductor, comparator and switches
 
-.subckt logmap_core iin iref ibias vo1 vm cin ota cmp_n az az_cmp sel_in ios_out pd_n boost pre vdda vss
-Xdiodes iin iref prenode vss diode_pair
-Xbias ibias pbias ios prenode pre pd_n boost vdda vss bias
+.subckt logmap_core iin iref nbias pbias ipre lad_low lad_zero lad_ref lad_high plate vo1 vm cin ota cmp_n
++ az az_cmp sel_in pre plate_low plate_zero plate_ref plate_high clamp pd_n vdda vss
+Xdiodes iin iref ipre vss diode_pair
+Xladder lad_low lad_zero lad_ref lad_high vss ladder_diodes
 
 * precharge both diode nodes from the replica
-Xprein prenode iin pre vdda vss tgate
-Xpreref prenode iref pre vdda vss tgate
+Xprein ipre iin pre vdda vss tgate
+Xpreref ipre iref pre vdda vss tgate
 
 Xmux iin iref vp sel_in vdda vss vp_mux
-Xwlr vp vm vo1 vdda vss ibias pbias transconductor
+Xwlr vp vm vo1 vdda vss nbias pbias transconductor
 Xaz vo1 vm az vdda vss tgate
-Xsteer ios vo1 ios_out vdda vss ios_steer
+Xplate lad_low lad_zero lad_ref lad_high plate plate_low plate_zero plate_ref plate_high vdda vss plate_driver
 
-Xcmp cin ota cmp_n vdda vss ibias pbias pd_n az_cmp comparator
+Xcmp cin ota cmp_n vdda vss nbias pbias pd_n az_cmp clamp comparator
 Xazcmp ota cin az_cmp vdda vss tgate
 
 * power-down clamp of vo1, and of vm through az
@@ -24,8 +25,13 @@ XMclamp vo1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * wire load estimates
 Cwvp vp vss 5f
 Cwvo1 vo1 vss 10f
+Cwvm vm vss 5f
 Cwcin cin vss 5f
 Cwota ota vss 3f
+Cwcmp cmp_n vss 3f
 Cwin iin vss 10f
 Cwref iref vss 10f
+Cwplate plate vss 10f
+Cwnbias nbias vss 10f
+Cwpbias pbias vss 10f
 .ends logmap_core

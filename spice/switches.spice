@@ -31,3 +31,12 @@ XMinp in sel_n vp vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XMrefn ref sel_n vp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrefp ref sel vp vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vp_mux
+
+.subckt plate_driver lad_low lad_zero lad_ref lad_high plate plate_low plate_zero plate_ref plate_high vdda vss
+* the ladder drives the plate directly; with az open the plate sees only C_az
+* in series with vm, near 0.15 pF against a picofarad or more on each node
+Xlow lad_low plate plate_low vdda vss tgate
+Xzero lad_zero plate plate_zero vdda vss tgate
+Xref lad_ref plate plate_ref vdda vss tgate
+Xhigh lad_high plate plate_high vdda vss tgate
+.ends plate_driver

@@ -23,14 +23,14 @@ XMin2 d2 vm s2 s2 sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16
 
 * bump pair, twice the degeneration width, mirrors both diodes in series
 * The series current I1 I2 / (I1 + I2) cancels the cubic term of the tanh.
-XMb1 bump s1 tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMb2 vss s2 bump tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb1 bump s1 tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2 vss s2 bump tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet mirrors carry the area, their flicker coefficient being the larger
-XMn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn1o pull d1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2o fold d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn1o pull d1 vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn2o fold d2 vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pfet mirror turns the vm side into the pushing half
 XMp3 fold fold vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
