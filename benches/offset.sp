@@ -4,7 +4,7 @@ offset: transconductor and comparator residual after the power-up auto-zero, fro
 
 * power-up as the sequencer runs it, in clocks after the wake
 .param clock=6.25u wake=20u
-.param t_pre={wake+16*clock} t_boost={wake+128*clock}
+.param t_pre={wake+64*clock} t_boost={wake+128*clock}
 .param t_az={wake+510*clock} t_azc={wake+512*clock}
 
 * measurement windows

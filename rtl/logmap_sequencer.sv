@@ -60,6 +60,7 @@ module logmap_sequencer (
   // those of power-up step 0, so the decode input is steady until run rises.
   logic low_next, high_next, deintegrate_next, autozero_next, count_window_next;
   logic pre_next, boost_next, az_next, az_cmp_next;
+  logic recover;
 
   always_comb begin
     low_next          = 1'b0;
@@ -72,7 +73,7 @@ module logmap_sequencer (
     az_next           = 1'b0;
     az_cmp_next       = 1'b0;
     if (startup_next) begin
-      pre_next    = step_next < 16;
+      pre_next    = step_next < 64;
       boost_next  = step_next < 128;
       az_next     = step_next < POWERUP - 2;
       az_cmp_next = 1'b1;
@@ -82,9 +83,9 @@ module logmap_sequencer (
       deintegrate_next  = step_next >= 128 && step_next < 384;
       autozero_next     = step_next >= 384;
       count_window_next = step_next >= 130 && step_next < 385;
-      boost_next        = autozero_next && step_next < 448;
       az_next           = autozero_next && step_next < 510;
       az_cmp_next       = autozero_next;
+      boost_next        = recover && step_next >= 386 && step_next < 418;
     end
   end
 
@@ -195,5 +196,16 @@ module logmap_sequencer (
       over  <= &count_total;
       valid <= 1'b1;
     end
+
+  // recovery boost
+  // A frame that reads 0 or over leaves vo1 far from its auto-zero level, so
+  // the next auto-zero runs 32 clocks at the boosted bias before 92 at the
+  // normal one. An in-range frame is never boosted, because the bias step
+  // moves the auto-zero point by a few millivolts.
+  always_ff @(posedge clk or negedge en)
+    if (!en)
+      recover <= 1'b0;
+    else if (count_end)
+      recover <= count_total == 8'd0 || &count_total;
 
 endmodule

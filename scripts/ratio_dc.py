@@ -4,7 +4,7 @@
 Each phase of a frame drives the transconductor with a fixed step: +V_M, V_d - V_M and
 -V_N. The code is the ratio of the charges, 64 I(V_M) + 64 I(V_d - V_M) over I(-V_N)
 per clock. Every voltage here comes from the kit's models: the diode pair, the ladder
-and its follower through spice/bias.spice, and the transconductor's output current
+through spice/bias.spice and the plate switches, and the transconductor's output current
 against vm with vp on the reference diode and vo1 held at its auto-zero level.
 No switch, capacitor or comparator is simulated, so this is a check of the scheme on
 the drawn curve, not a code.

@@ -234,7 +234,7 @@ module logmap_sequencer_tb;
     end else if (c < powerup) begin
       check(pd_n && az_cmp && !sel_in && !clamp && !valid, $sformatf("power-up step %0d", c));
       check(plate_zero && !plate_low && !plate_high && !plate_ref, $sformatf("plates at power-up step %0d", c));
-      check(pre == (c < 16), $sformatf("pre at power-up step %0d", c));
+      check(pre == (c < 64), $sformatf("pre at power-up step %0d", c));
       check(boost == (c < 128), $sformatf("boost at power-up step %0d", c));
       check(az == (c < powerup - 2), $sformatf("az at power-up step %0d", c));
       check(code === 8'd0 && over === 1'b0, $sformatf("code or over unknown or set at power-up step %0d", c));
@@ -252,7 +252,8 @@ module logmap_sequencer_tb;
         check(!plate_ref && !clamp, $sformatf("plate_ref or clamp in frame %0d step %0d", f, s));
       check(az == (s >= 384 && s < 510), $sformatf("az in frame %0d step %0d", f, s));
       check(az_cmp == (s >= 384), $sformatf("az_cmp in frame %0d step %0d", f, s));
-      check(boost == (s >= 384 && s < 448), $sformatf("boost in frame %0d step %0d", f, s));
+      check(boost == (s >= 386 && s < 418 && (f < FRAMES ? expected[f] == 0 || expected[f] == 255 : code == 8'd0 || over)),
+            $sformatf("boost in frame %0d step %0d", f, s));
       check(valid == (f > 0 || s >= 385), $sformatf("valid in frame %0d step %0d", f, s));
       check((^{code, over}) !== 1'bx, $sformatf("code or over unknown in frame %0d step %0d", f, s));
       check(over == (code == 8'd255), $sformatf("code %0d with over %0b in frame %0d step %0d", code, over, f, s));
