@@ -64,26 +64,24 @@ Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
 * integrator gain, for referring the comparator's sample to the input
-* A copy of the transconductor and its capacitors, on a bias of its own and
-* sharing no node with the core, auto-zeros as a follower, then its plate
-* falls 1 mV and vo1 integrates for the 128 clocks of integration.
+* A second core on a bias and capacitors of its own, sharing no node with the
+* first, auto-zeros as a follower on its input diode. Its plate switches stay
+* open and the plate is driven from outside: it falls 1 mV, and vo1 integrates
+* for the 128 clocks of integration. az_cmp follows az, so cin floats on
+* C_couple while vo1 integrates, as in a conversion.
 Ibias_gain 0 ibias_gain 10n
 Rbias_gain ibias_gain 0 1T
+Igain_in 0 gain_iin 250p
+Igain_ref 0 gain_iref 250p
 Xbias_gain ibias_gain pbias_gain ipre_gain 0 vdda 0 gain_low gain_zero gain_ref gain_high vdda 0 bias
-Igain_diode 0 gain_vp 250p
-XQgain 0 0 gain_vp sky130_fd_pr__pnp_05v5_W0p68L0p68
-Xwlr_gain gain_vp gain_vm gain_vo1 vdda 0 ibias_gain pbias_gain transconductor
-Xaz_gain gain_vo1 gain_vm gain_az vdda 0 tgate
+Xcore_gain gain_iin gain_iref ibias_gain pbias_gain ipre_gain gain_low gain_zero gain_ref gain_high
++ gain_plate gain_vo1 gain_vm gain_cin gain_ota gain_cmp_n gain_az gain_az vdda 0 0 0 0 0 0 vdda vdda 0
++ logmap_core
+Xcaps_gain gain_vo1 gain_vm gain_cin gain_plate gain_low gain_zero gain_ref gain_high 0 integrator
 Vgain_az gain_az_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Rgain_az gain_az_src gain_az 1k
 Vgain_plate gain_plate_src 0 pwl(0 1 2u 1 2.005u 0.999)
 Rgain_plate gain_plate_src gain_plate 1k
-Xcaps_gain gain_vo1 gain_vm gain_cin gain_plate gain_l1 gain_l2 gain_l3 gain_l4 0 integrator
-Rgain_cin gain_cin 0 1T
-Rgain_l1 gain_l1 0 1T
-Rgain_l2 gain_l2 0 1T
-Rgain_l3 gain_l3 0 1T
-Rgain_l4 gain_l4 0 1T
 
 * Output noise of what each capacitor holds when its switch opens, integrated
 * from 1 Hz to 10 MHz: vm less the plate on C_az, and cin less vo1 on C_couple.

@@ -174,8 +174,10 @@ def vp_mux(layout):
 # comparator
 
 BIG_W, BIG_L = 4, 20
-PAIR_Y = 2.4
-BIG_Y = 5.4
+PAIR_Y = 4.0
+BIG_Y = 7.0
+LOAD_W, LOAD_L = 2.1, 2.5
+REP_L = 5
 ROW_GAP = 0.8
 
 
@@ -208,7 +210,7 @@ def comparator(layout):
     last = switch - 1.0
     first = last - 0.86
     inverter = first - 1.0
-    strip = Strip(sheet, inverter - 0.665, center - 3.4, middle=1.6, vss_x2=center + 3.6,
+    strip = Strip(sheet, inverter - 0.665, center - 3.4, middle=1.6, vss_x2=center + 10.6,
                   headroom=0.75)
     low, _, high = strip.tracks()
 
@@ -244,29 +246,33 @@ def comparator(layout):
     # gain stage, load mirror and replica nfets under the input pair
     yn = strip.yn
     gn = Row(sheet, center - 3.28, yn, W_MIN, 1, "n", ["gain_sw", "cmp_n"])
-    load = Row(sheet, center - 1.43, yn, 0.84, 1, "n", ["ota", "vss", "mirror"])
-    rn = Row(sheet, center + 1.7, yn, W_MIN, 1, "n", ["rep", "vss"])
-    sheet.box("nsdm", center - 3.55, yn - 0.125, center + 3.405, yn + 0.84 + 0.125)
-    pair = Row(sheet, center - 1.43, PAIR_Y, 2, 1, "p", ["ota", "tail", "mirror"])
-    sheet.box("nwell", center - 1.61, PAIR_Y - 0.18, center + 1.61, PAIR_Y + 2.18)
+    load = Row(sheet, snap(gn.x2 + 0.27), yn, LOAD_W, LOAD_L, "n", ["ota", "vss", "mirror"])
+    rn = Row(sheet, snap(load.x2 + 0.27), yn, LOAD_W, REP_L, "n", ["rep", "vss"])
+    sheet.box("nsdm", center - 3.55, yn - 0.125, rn.x2 + 0.125, yn + LOAD_W + 0.125)
+    pair = Row(sheet, snap(load.sd[1] - 1.43), PAIR_Y, 2, 1, "p", ["ota", "tail", "mirror"])
+    sheet.box("nwell", pair.x1 - 0.18, PAIR_Y - 0.18, pair.x2 + 0.18, PAIR_Y + 2.18)
     load.strap(sheet, 1, RAIL / 2)
     rn.strap(sheet, 1, RAIL / 2)
     sheet.wire("li", [(gsw.sd[1], gn.middle), (gn.sd[0], gn.middle)], CONT)
+    # the load is longer than the pair, so its drains jog over to the pair's in li
+    jog = snap(load.y2 + 0.675)
     for index in (0, 2):
-        load.strap(sheet, index, pair.middle)
+        load.strap(sheet, index, jog)
+        pair.strap(sheet, index, jog)
+        sheet.wire("li", [(load.sd[index], jog), (pair.sd[index], jog)], CONT)
 
     # load gates tied to mirror over the load
     bar = load.y2 + 0.275
     for gate in load.gate:
-        sheet.box("poly", gate - 0.5, load.y2, gate + 0.5, bar)
-    sheet.box("poly", load.gate[0] - 0.5, load.y2 + 0.075, load.gate[1] + 0.5, load.y2 + 0.225)
+        sheet.box("poly", gate - LOAD_L / 2, load.y2, gate + LOAD_L / 2, bar)
+    sheet.box("poly", load.gate[0], load.y2 + 0.075, load.gate[1], load.y2 + 0.225)
     sheet.poly_contact(load.gate[1], bar, vertical=False)
     sheet.wire("li", [(load.gate[1], bar), (load.sd[2], bar)], CONT)
 
     # ota into the gain stage, rep into its own gate
-    gate_y = gn.y2 + 0.275
     for row, column in ((gn, load.sd[0]), (rn, rn.sd[0])):
-        sheet.box("poly", row.gate[0] - 0.5, row.y2, row.gate[0] + 0.5, gate_y)
+        gate_y = row.y2 + 0.275
+        sheet.box("poly", row.gate[0] - row.l / 2, row.y2, row.gate[0] + row.l / 2, gate_y)
         sheet.poly_contact(row.gate[0], gate_y, vertical=False)
         sheet.wire("li", [(row.gate[0], gate_y), (column, gate_y)], CONT)
     sheet.mcon(load.sd[0], 1.9)
@@ -320,7 +326,8 @@ def comparator(layout):
     sheet.mcon(pair.sd[1], pair.middle)
     sheet.via(pair.sd[1], pair.middle)
     sheet.via(tail1.sd[1], tail1.middle)
-    sheet.wire("met2", [(pair.sd[1], pair.middle), (tail1.sd[1], tail1.middle)], 0.3)
+    sheet.wire("met2", [(pair.sd[1], pair.middle), (pair.sd[1], units.middle),
+                        (tail1.sd[1], units.middle), (tail1.sd[1], tail1.middle)], 0.3)
 
     # cmp_n and rep on met2 to the bottom row's outer columns
     route = 2.0
@@ -391,35 +398,221 @@ def diode_array(layout):
     return sheet
 
 
+# power-down clamp of vo1
+
+def pd_clamp(layout):
+    sheet = Sheet(layout, "pd_clamp")
+    strip = Strip(sheet, 0, 2.4)
+    inv, clamp = 0.7, 1.7
+
+    invn = strip.nfet(inv, ["vss", "pd"])
+    invp = strip.pfet(inv, ["vdda", "pd"])
+    clampn = strip.nfet(clamp, ["vss", "vo1"])
+    strip.common_gate(inv)
+    strip.to_vss(invn, 0)
+    strip.to_vdda(invp, 0)
+    strip.to_vss(clampn, 0)
+    strip.join(invn, invp, 1)
+    strip.input("pd_n", inv, invn.sd[0], strip.yn + W_MIN + 0.33)
+
+    # pd across the middle to the clamp gate
+    y = strip.yn + W_MIN + 0.75
+    clampn.pad(sheet, 0, y)
+    sheet.wire("li", [(invn.sd[1], y), (clamp, y)], CONT)
+
+    sheet.mcon(clampn.sd[1], clampn.middle)
+    sheet.pin("vo1", clampn.sd[1], clampn.middle)
+    return sheet
+
+
 # core
 
-GAP = 3.0
+DIODE_X = 13.5
+SWITCH_Y = 7.0
+CORE_GAP = 7.4
+TOP_GAP = 5.0
+M2 = 0.2
+M3 = 0.3
+
+
+def pins(sheet):
+    found = {}
+    for index in sheet.layout.layer_indexes():
+        for shape in sheet.cell.shapes(index).each(db.Shapes.STexts):
+            text = shape.dtext
+            found[text.string] = (text.x, text.y)
+    return found
+
+
+class Placed:
+    def __init__(self, top, sheet, x, y):
+        top.place(sheet, x, y)
+        self.sheet, self.x, self.y = sheet, x, y
+        self.pins = pins(sheet)
+
+    def __getitem__(self, name):
+        x, y = self.pins[name]
+        return snap(self.x + x), snap(self.y + y)
+
+
+def via1(sheet, x, y, across=False):
+    """via with its wider enclosure along y, or along x if across"""
+    half = (0.16, 0.13) if across else (0.13, 0.16)
+    sheet.square("via", x, y, 0.15)
+    for layer in ("met1", "met2"):
+        sheet.box(layer, x - half[0], y - half[1], x + half[0], y + half[1])
+
+
+def label(sheet, name, point, layer="met1"):
+    sheet.square(layer, point[0], point[1], 0.14)
+    sheet.pin(name, point[0], point[1], layer)
+
+
+def drop(sheet, pin, y, across=False):
+    """met2 from a met1 pin to height y, landing on met3 there"""
+    x = pin[0]
+    via1(sheet, x, pin[1], across)
+    sheet.wire("met2", [pin, (x, y)], M2)
+    sheet.via2(x, y)
 
 
 def logmap_core(layout, cells):
     sheet = Sheet(layout, "logmap_core")
+    diodes = Placed(sheet, cells["diode_array"], DIODE_X, 0)
 
-    def put(name, x, y):
-        x1, y1, _, _ = cells[name].bbox()
-        sheet.place(cells[name], x - x1, y - y1)
-        return cells[name].bbox()
+    # switches over their diodes, each aligned on the pin the diode drives
+    row = SWITCH_Y
+    over = {}
+    for diode, pin, name in (("lad_low", "a", "low"), ("lad_zero", "a", "zero"),
+                             ("in", "b", "prein"), ("ref", "b", "preref"),
+                             ("lad_ref", "a", "ref"), ("lad_high", "a", "high")):
+        x = diodes[diode][0] - pins(cells["tgate"])[pin][0]
+        over[name] = Placed(sheet, cells["tgate"], snap(x), row)
+        drop_to = over[name][pin]
+        via1(sheet, *diodes[diode])
+        via1(sheet, *drop_to)
+        sheet.wire("met2", [diodes[diode], drop_to], M2)
 
-    # diodes and their switches along the bottom
-    _, _, right, top = put("diode_array", 0, 0)
-    x = right + GAP
-    for name in ("tgate", "tgate", "vp_mux"):
-        x1, _, x2, _ = cells[name].bbox()
-        put(name, x, 0)
-        x += x2 - x1 + GAP
+    # clamp, az switch and vp mux at the left end of the row
+    left = DIODE_X - 13.0
+    clamp = Placed(sheet, cells["pd_clamp"], left, row)
+    az = Placed(sheet, cells["tgate"], left + 4.0, row)
+    mux = Placed(sheet, cells["vp_mux"], left + 8.0, row)
+    order = [clamp, az, mux] + [over[name] for name in ("low", "zero", "prein", "preref", "ref", "high")]
+    for first, second in zip(order, order[1:]):
+        for name in ("vss", "vdda"):
+            ya, yb = first[name][1], second[name][1]
+            sheet.box("met1", first.x + 2.3, min(ya, yb) - 0.24, second.x + 0.1, max(ya, yb) + 0.24)
+    for first, second in zip(order[3:], order[4:]):
+        sheet.box("nwell", first.x + 2.5, row + 1.715, second.x - 0.1, row + 3.515)
 
-    # The transconductor goes in the band between the diodes and the comparator,
-    # with vp_mux at its vp input and the az switch beside vo1. The plate
-    # driver and the vo1 power-down clamp go to its right.
-    band = 26.0
-    comparator_y = top + GAP + band + GAP
-    put("tgate", x, top + GAP)
-    _, _, right, _ = put("comparator", 0, comparator_y)
-    put("tgate", right + GAP, comparator_y)
+    # diode nodes under the row: ipre, iin and iref
+    ipre, iin, iref = 5.1, 5.8, 6.5
+    for name in ("prein", "preref"):
+        drop(sheet, over[name]["a"], ipre)
+    sheet.wire("met3", [(over["prein"]["a"][0], ipre), (over["preref"]["a"][0], ipre)], M3)
+    pre = diodes["pre"]
+    via1(sheet, *pre)
+    sheet.wire("met2", [pre, (pre[0], ipre)], M2)
+    sheet.via2(pre[0], ipre)
+    for name, track, pin in (("in", iin, "in"), ("ref", iref, "ref")):
+        x = diodes[name][0]
+        sheet.via2(x, track)
+        drop(sheet, mux[pin], track)
+        sheet.wire("met3", [(mux[pin][0], track), (x, track)], M3)
+
+    # precharge control over the row
+    pre_y = row + 2.5
+    for name in ("prein", "preref"):
+        drop(sheet, over[name]["ctl"], pre_y)
+    sheet.wire("met3", [(over["prein"]["ctl"][0], pre_y), (over["preref"]["ctl"][0], pre_y)], M3)
+
+    # tracks over the row: plate, and the nodes that climb to the transconductor
+    tracks = {name: row + 4.3 + 0.8 * index for index, name in enumerate(("pd_n", "vp", "vm", "vo1"))}
+    plate_y = tracks["pd_n"]
+    for name in ("low", "zero", "ref", "high"):
+        drop(sheet, over[name]["b"], plate_y)
+    sheet.wire("met3", [(over["low"]["b"][0], plate_y), (over["high"]["b"][0], plate_y)], M3)
+
+    core_y = snap(row + CORE_GAP)
+    wlr = Placed(sheet, cells["transconductor"], DIODE_X, core_y)
+    climb = {"vp": DIODE_X - 1.0, "vm": DIODE_X - 1.7, "vo1": DIODE_X - 2.4, "pd_n": DIODE_X - 3.9}
+    for name, pin in (("pd_n", clamp["pd_n"]), ("vp", mux["vp"]), ("vm", az["b"]), ("vo1", az["a"]),
+                      ("vo1", clamp["vo1"])):
+        drop(sheet, pin, tracks[name], across=name == "vp")
+        sheet.wire("met3", [(pin[0], tracks[name]), (climb[name], tracks[name])], M3)
+    for name in climb:
+        sheet.via2(climb[name], tracks[name])
+
+    # vp and vm into the transconductor on met1, vo1 out of it on met2
+    for name in ("vp", "vm"):
+        x, y = wlr[name]
+        sheet.wire("met2", [(climb[name], tracks[name]), (climb[name], y)], M2)
+        via1(sheet, climb[name], y)
+        sheet.wire("met1", [(climb[name], y), (x, y)], 0.23)
+    vo1_y = snap(core_y + 12.0)
+    sheet.wire("met2", [(climb["vo1"], tracks["vo1"]), (climb["vo1"], vo1_y), (wlr["out"][0], vo1_y)], M2)
+
+    # comparator over the transconductor, its az switch under it
+    top_y = snap(core_y + 49.3 + TOP_GAP)
+    cmp = Placed(sheet, cells["comparator"], DIODE_X, top_y)
+    x = cmp["ota"][0] - pins(cells["tgate"])["a"][0]
+    azc = Placed(sheet, cells["tgate"], snap(x), top_y - 4.2)
+    via1(sheet, *cmp["ota"])
+    via1(sheet, *azc["a"])
+    sheet.wire("met2", [cmp["ota"], azc["a"]], M2)
+    via1(sheet, *cmp["cin"])
+    via1(sheet, *azc["b"])
+    sheet.wire("met2", [cmp["cin"], (cmp["cin"][0], azc["b"][1]), azc["b"]], M2)
+    via1(sheet, *cmp["az_cmp"])
+    via1(sheet, *azc["ctl"])
+    turn = top_y - 2.0
+    sheet.wire("met2", [cmp["az_cmp"], (cmp["az_cmp"][0], turn), (azc["ctl"][0], turn), azc["ctl"]], M2)
+
+    # pd_n down the left side to the clamp
+    pd_y = top_y - 1.0
+    drop(sheet, cmp["pd_n"], pd_y)
+    sheet.wire("met3", [(cmp["pd_n"][0], pd_y), (climb["pd_n"], pd_y)], M3)
+    sheet.via2(climb["pd_n"], pd_y)
+    sheet.wire("met2", [(climb["pd_n"], tracks["pd_n"]), (climb["pd_n"], pd_y)], M2)
+
+    # pbias up over the transconductor to the comparator on met3
+    for pin in (wlr["pbias"], cmp["pbias"]):
+        via1(sheet, *pin)
+        sheet.via2(*pin)
+    sheet.wire("met3", [wlr["pbias"], (wlr["pbias"][0], cmp["pbias"][1]), cmp["pbias"]], M3)
+
+    # supplies: every rail out to two met2 spines on the right
+    right = DIODE_X + 42.4
+    spine = {"vss": right + 1.0, "vdda": right + 2.0}
+    ends = [(diodes, "vss"), (over["high"], "vss"), (over["high"], "vdda"), (wlr, "vss"), (wlr, "vdda"),
+            (azc, "vss"), (azc, "vdda"), (cmp, "vss")]
+    for block, name in ends:
+        x, y = block[name]
+        half = 0.18 if block is diodes else 0.24
+        sheet.box("met1", x, y - half, spine["vdda"] + 0.4, y + half)
+        via1(sheet, spine[name], y, across=True)
+    _, _, _, top = cmp.sheet.bbox()
+    vdda_top = top_y + top - 0.33
+    sheet.box("met1", DIODE_X + 41.0, vdda_top - 0.24, spine["vdda"] + 0.4, vdda_top + 0.24)
+    via1(sheet, spine["vdda"], vdda_top, across=True)
+    for name, x in spine.items():
+        sheet.wire("met2", [(x, diodes["vss"][1]), (x, vdda_top)], 0.5)
+
+    # ports
+    for name, point in (("iin", diodes["in"]), ("iref", diodes["ref"]), ("ipre", diodes["pre"]),
+                        ("lad_low", diodes["lad_low"]), ("lad_zero", diodes["lad_zero"]),
+                        ("lad_ref", diodes["lad_ref"]), ("lad_high", diodes["lad_high"]),
+                        ("nbias", wlr["nbias"]), ("pbias", wlr["pbias"]), ("plate", over["low"]["b"]),
+                        ("vm", wlr["vm"]), ("cin", cmp["cin"]), ("ota", cmp["ota"]), ("cmp_n", cmp["cmp_n"]),
+                        ("az", az["ctl"]), ("az_cmp", cmp["az_cmp"]), ("sel_in", mux["sel"]),
+                        ("pre", over["prein"]["ctl"]), ("plate_low", over["low"]["ctl"]),
+                        ("plate_zero", over["zero"]["ctl"]), ("plate_ref", over["ref"]["ctl"]),
+                        ("plate_high", over["high"]["ctl"]), ("clamp", cmp["clamp"]), ("pd_n", cmp["pd_n"])):
+        label(sheet, name, point)
+    label(sheet, "vo1", wlr["out"], "met2")
+    for name, x in spine.items():
+        label(sheet, name, (x, diodes["vss"][1] + 1.0), "met2")
     return sheet
 
 
@@ -427,7 +620,7 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
-    for make in (tgate, vp_mux, diode_array, comparator, transconductor):
+    for make in (tgate, vp_mux, diode_array, comparator, transconductor, pd_clamp):
         sheet = make(layout)
         cells[sheet.name] = sheet
     cells["logmap_core"] = logmap_core(layout, cells)

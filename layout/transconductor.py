@@ -22,6 +22,7 @@ FINGERS = {"XMin": 2, "XMd": 2, "XMn": 2, "XMnc": 2, "XMpc": 3}
 RAIL = 0.48
 WELL_GAP = 1.27
 ROW_GAP = 0.8
+TAP_GAP = 0.95
 SIGNAL = 0.23
 SUPPLY = 0.3
 
@@ -209,9 +210,9 @@ def transconductor(layout):
     ncs = Row(sheet, snap(column1 - 0.15), y5, *size("XMncs"), "p", ["ncas", "vdda"])
     band_top = max(pc.y2, p3.y2, ncs.y2)
 
-    # tail rows, two units each
+    # tail rows, two units each, over an ntap strip
     rows = []
-    y = snap(band_top + ROW_GAP)
+    y = snap(band_top + TAP_GAP)
     for index in range(4):
         rows.append(Row(sheet, edge, y, wt, lt, "p", ["vdda", "tail", "vdda"]))
         y = snap(y + wt + ROW_GAP)
@@ -228,24 +229,36 @@ def transconductor(layout):
     for gate in top_row.gate:
         sheet.box("poly", gate - lt / 2, rows[0].y1 - 0.13, gate + lt / 2, gate_top)
         sheet.poly_contact(gate, gate_top, vertical=False)
-    sheet.box("poly", ncs.gate[0] - lt / 2, ncs.y2, ncs.gate[0] + lt / 2, rows[0].y1)
+    link = ncs.gate[0]
+    sheet.box("poly", link - 0.25, ncs.y2, link + 0.25, rows[0].y1)
     sheet.wire("li", [(top_row.gate[0], gate_top), (top_row.gate[1], gate_top)], CONT)
     pbias_y = ncs.bar(sheet, [0], ncs.gate[0])
     sheet.mcon(ncs.gate[0], pbias_y)
     sheet.pin("pbias", ncs.gate[0], pbias_y)
 
     # vdda: outer columns up to the rail, the row's vdda columns to a strap under the tail rows
-    between = snap(band_top + ROW_GAP / 2)
+    between = snap(band_top + TAP_GAP / 2)
     for index in (0, 2):
         x = top_row.sd[index]
         for row in rows:
             sheet.mcon(x, row.middle)
-        low = ncs.middle if index == 2 else rows[0].middle
+        low = ncs.middle if index == 2 else between
         sheet.wire("met1", [(x, low), (x, rail_y + RAIL / 2)], SUPPLY)
     sheet.mcon(ncs.sd[1], ncs.middle)
     sheet.mcon(p3.sd[1], p3.middle)
     sheet.wire("met1", [(p3.sd[1], p3.middle), (p3.sd[1], between), (ncs.sd[1], between)], SUPPLY)
     p3.strap(sheet, 1, pcd.middle)
+
+    # The rail alone is too far from the band and the lower tail rows for LU.3,
+    # so an ntap strip under the tail rows, split by the pbias poly, is on vdda too.
+    strip_y = snap(band_top + 0.27)
+    for x1, x2 in ((snap(pc.x2 + 0.27), link - 0.45), (link + 0.45, top_row.x2)):
+        sheet.tap(x1, strip_y, x2, strip_y + 0.41, "n")
+        count = int((x2 - x1 - 0.4) / 2.0) + 1
+        for index in range(count):
+            sheet.square("mcon", snap(x1 + 0.3 + index * (x2 - x1 - 0.6) / max(count - 1, 1)), between, CONT)
+    sheet.box("nsdm", edge - 0.125, band_top + 0.125, top_row.x2 + 0.125, rows[0].y1 - 0.125)
+    sheet.wire("met1", [(top_row.sd[0], between), (top_row.sd[2], between)], SUPPLY)
 
     # tail from the rows down to the tail tap on met2
     x = top_row.sd[1]

@@ -58,7 +58,10 @@ PY
 
 [ $# -eq 0 ] && exit 0
 cat "$@" > "$out/schematic.spice"
-netgen -batch lvs "$out/layout.spice ${cell}_flat" "$out/schematic.spice $cell" \
+
+# drop dummies (drain, gate and source on one net), as the sign-off comparison does
+awk '!(/^X/ && $6 ~ /fet/ && $2 == $3 && $3 == $4)' "$out/layout.spice" > "$out/layout_lvs.spice"
+netgen -batch lvs "$out/layout_lvs.spice ${cell}_flat" "$out/schematic.spice $cell" \
     "$tech/netgen/sky130A_setup.tcl" "$out/lvs.log" > "$out/netgen.log" 2>&1 || true
 if grep -q "Circuits match uniquely" "$out/lvs.log"; then
     echo "LVS $cell: match"

@@ -21,17 +21,4 @@ Xazcmp ota cin az_cmp vdda vss tgate
 XMclampinvn pd pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclampinvp pd pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp vo1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-Cwvp vp vss 5f
-Cwvo1 vo1 vss 10f
-Cwvm vm vss 5f
-Cwcin cin vss 5f
-Cwota ota vss 3f
-Cwcmp cmp_n vss 3f
-Cwin iin vss 10f
-Cwref iref vss 10f
-Cwplate plate vss 10f
-Cwnbias nbias vss 10f
-Cwpbias pbias vss 10f
 .ends logmap_core
