@@ -41,11 +41,21 @@ def corner():
 
 
 def header_lines(path, temp=None):
-    """The corner's header, with its temperature replaced where a run asks for another."""
-    lines = Path(path).read_text().splitlines()
+    """The corner's header, with its temperature replaced where a run asks for another.
+
+    A header that sets the temperature by .option is refused when another
+    temperature is asked for, because that setting would compete with the .temp
+    line put in its place and could leave both runs of a sweep at one temperature.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"the corner header {path} cannot be read ({error.strerror})") from None
     if temp is None:
         return lines
-    return [line for line in lines if not line.lower().startswith(".temp")] + [f".temp {temp:g}"]
+    if any(re.match(r"\s*\.options?\b.*\btemp\s*=", line, re.I) for line in lines):
+        raise RunError(f"{path} sets the temperature by .option, so it cannot be moved to {temp:g} C")
+    return [line for line in lines if not re.match(r"\s*\.temp\b", line, re.I)] + [f".temp {temp:g}"]
 
 
 def top_level(netlist):
@@ -138,13 +148,16 @@ def run(folder, text, ngspice="ngspice"):
 
 
 def has_error(log):
-    """True when a log shows an error that voids the run.
+    """True when a log shows an error that voids the run, or a run that stopped early.
 
+    After an aborted or interrupted analysis the control section runs on, so
+    its measures can print values read from a partial waveform.
     The Icarus shim reports a time reversal when ngspice rejects a time step
     that the logic has already passed. The logic then waits for the analog
     time to catch up, so the message alone does not void a run.
     """
-    pattern = r"(?m)^(?!Error: time reversal \([^)]*\) in Icarus Shim VPI!$)Error|failed!|simulation interrupted|Timestep too small"
+    pattern = (r"(?m)^(?!Error: time reversal \([^)]*\) in Icarus Shim VPI!$)Error|failed!"
+               r"|Timestep too small|\babort(ed)?\b|\binterrupted\b")
     return re.search(pattern, log, re.I) is not None
 
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read against the specification before any circuit was drawn, and later again after the first netlists. Each finding below is kept with its failing case, its severity, the fix taken in the design and the bench or run that now covers it. Figures quoted here come from schematic simulations in the runs named in the last column (the CI run of the sign-off configuration), at the typical corner unless a corner is named.
+The plan was read against the specification before any circuit was drawn, and again after the first netlists. The first converter that converted at every corner was then reviewed as built, and the revision that replaced its I_os de-integration by a ratio of PTAT voltages was reviewed twice, by hand and by a DC check on the kit's models. Each finding below is kept with its failing case, its severity, the fix taken in the design and the bench or run that covers it. Figures of DR1 to DR10 come from schematic simulations in the runs named in the last column (the CI run of the sign-off configuration), at the typical corner unless a corner is named. The later sections say where their figures come from. A finding whose row is still missed is marked open, with its key in signoff/pending.
 
 Findings on the plan
 --------------------
@@ -78,3 +78,125 @@ Second reading of the plan
      - A meaningless first code after a supply ramp
      - en is the reset. It clears every flip-flop asynchronously while low and is released through a two-flop synchroniser. The datasheet requires en to be held low until vddd is valid.
      - sequencer testbench reset prologue (supply ramp with every input unknown, then en low)
+
+Review of the first build
+-------------------------
+
+DR11 to DR18 come from a review of the first build as landed. Its benches were rerun at single corners, the transconductor and the diodes swept at DC over temperature, and whole-converter cases run that no bench ran (the bias 30% either way, steady and continuous frames). Their figures are from the first build's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR11
+     - The code was V_d over the auto-zero point I_os/G_m, and in the kit's models the transconductor's linear range grows only 15.6% from 0 to 70 C (U_T grows 25.6%) and widens with the tail current. The 11.1 nA code drifted 13 LSB, three steady frames at 11.1 nA read 99, 96 and 96, 350 nA read 197, 193 and 193, and ibias at 7 nA and 13 nA moved the 11.1 nA code by +4 and -2 LSB.
+     - Misses midscale_drift, every code after the first 2 to 4 LSB off
+     - Every phase now drives the same transconductor with a PTAT step from a ladder of same-size pnp_05v5_W0p68L0p68 diodes at current ratios from one source (lad_low, lad_zero, lad_ref and lad_high at 1/14, 1, 8 and 14 times the lad_zero current), applied on the bottom plate of C_az. Auto-zero nulls the transconductor at zero input, I_os is gone, and the tail, C_int and the linear range divide out of the code. See failure_linear_range_tempco.rst.
+     - tempco bench (midscale_drift) at every corner, open as logmap:spec:midscale_drift. convert bench, steady second frame at each current (first_code_settled). biasing bench, ibias 30% low and high (bias_independence)
+   * - DR12
+     - With vddd at 1.62 V and vdda at 1.98 V the analog supply drew 748 nA in power-down at fast, 70 C, because kit buffers on vddd drove the core's local inverters on vdda, whose pfets stayed partly on. Every sign-off corner ties vddd to vdd, so powerdown_current passed.
+     - Misses powerdown_current at a supply crossing
+     - Every control reaches the core through a level_shift into vdda. See failure_supply_crossing.rst.
+     - powerdown bench at fast_hot with vddd at 1.62 V and 1.98 V (project row powerdown_supply_crossing). Crossing runs in crossings.rst
+   * - DR13
+     - The power-up auto-zero did not settle. vm still moved 113 uV (typical) to 302 uV (slow, 0 C) over the last 128 power-up clocks, a time constant near 77 clocks. The residual of 0.16 mV was the same at 0 C and 70 C without mismatch, so switch leakage was not its main cause. Ending the boost at clock 64 raised it to 0.54 to 0.71 mV.
+     - Misses offset_after_autozero at both corners
+     - In the ratio scheme the boost scales only the transconductor's tail and the comparator, the power-up auto-zero has 382 clocks at normal bias, and the offset bench prints the movement of the held voltage over the last 128 clocks of auto-zero (settle_uv) and the held voltage after a full-scale swing of vo1 across the open az switch (frame_mv).
+     - offset bench at slow_cold and fast_hot, 20 samples (offset_after_autozero), open as logmap:spec:offset_after_autozero. On commit 696aaa5 the bench gives no figure at any corner (crossings.rst)
+   * - DR14
+     - first_code_time passed by construction, because valid rises at clock 898 whatever the code, and nothing checked that the first code had settled. It was 2 to 4 LSB off the steady code.
+     - The row cannot fail
+     - The convert bench reads a second, steady code at each of the five test currents, and a project row holds the first code within 1 LSB of it.
+     - convert bench at every corner (project row first_code_settled)
+   * - DR15
+     - In HOLD vo1 parked about 2 mV past the comparator's threshold and drifted back through it at about 0.5 V/s, so cmp_n could return to mid-rail and the receiving cell draw crowbar current. The clamp acted only during auto-zero and power-down.
+     - Supply current in silicon that no row sees
+     - The sequencer raises clamp once the trip is latched, which cuts the gain stage and parks cmp_n at vdda for the rest of de-integration. az_cmp does the same through auto-zero.
+     - comparator bench (project row hold_clamp). power bench, vddd current over a steady frame
+   * - DR16
+     - The measurement code accepted 'tran simulation(s) aborted' as no error, and its test asserted so. It accepted the Icarus time-reversal message on a claim that no run showed. header_lines had no test, and a header that set the temperature by .option would have left both tempco runs at one temperature, with a drift of 0.
+     - A failed run can read as a pass
+     - An aborted or interrupted analysis voids the run, and header_lines refuses a header that sets the temperature by .option. The time-reversal message is held by a recorded comparison run.
+     - unit tests (tests/test_converter.py, LogErrors and Header). Comparison run in time_reversal.rst
+   * - DR17
+     - The noise bench left out the comparator's sample on C_couple, about 32 uV divided by the integrator gain of 2.25 to 2.65, which would take 95.5 uV to about 97 uV at fast, 70 C (estimate, not run).
+     - Costs autozero_noise margin
+     - The noise bench adds the comparator's sample, referred to the input by an integrator gain that it measures on a copy of the transconductor, and lists the largest contributors.
+     - noise bench at every corner (autozero_noise)
+   * - DR18
+     - Documents that the files did not back. A failure note described an I_os trim of eight stacked units where the bias block had two, the README named a CI record that it did not contain, the comparator bench used ideal switches, an ideal source on vo1, an ideal 2 pF C_couple and a fixed kit path, and no crossing run was recorded.
+     - Figures without their runs
+     - The I_os trim note is removed, and the other failure notes describe the first build as history. The comparator bench uses the kit's transmission gates and MIM capacitors through the corner's header, with vo1 driven through 1 MOhm. The crossing runs are in crossings.rst.
+     - reading. The README's results section still names a CI record that it does not contain, and stays open until it names the run behind each figure
+
+Minor items from the same review, all closed since:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Closed by
+   * - Code 254 was never produced (253, then 255 with over).
+     - The code register loads one clock into auto-zero, so that a trip in the last de-integration clocks is counted, and over marks only a full window. The sequencer testbench has cases that read 254.
+   * - The tail's V_SD was printed in auto-zero, where it is about 90 mV higher than in full-scale integration.
+     - The convert bench prints tail_vsd_min_mv, the least V_SD over the second half of the first integration at 350 nA.
+   * - The powerdown deck drove en with no source resistance.
+     - en is driven through 1 kOhm.
+   * - vm, nbias, pbias, cmp_n and the top level had no wire-load estimate.
+     - logmap_core carries estimates on vm, nbias, pbias and cmp_n, and the top level on the received clock and cmp.
+
+Review of the ratio revision
+----------------------------
+
+DR19 to DR21 come from a reading of the ratio revision against the specification, by hand calculation on the plan's bump-linearised curve, which reproduces the first build's figures. Their figures are estimates and were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR19
+     - A ladder fed from the boosted bias steps with it. When the boost ends 64 clocks before az opens, the plate level falls by U_T ln 4 (36 mV, more through a follower), vm takes about a seventh of it, and a loop of 59 to 77 clocks leaves 1.8 to 5.5 mV, so steady frames at 11.1 nA would read 109 to 116 against a first code of 105.
+     - Brings DR11 back, misses offset, first_code_settled and recovery
+     - Only pbias is boosted. The ladder's reference mirror hangs on nbias and is never scaled.
+     - convert bench, steady second frame at each current (first_code_settled). offset bench, held voltage after a full-scale frame (frame_mv)
+   * - DR20
+     - Driving the transconductor one-sided, from 0 to V_d at full scale, takes the bump-linearised curve far enough out to compress the top codes 8.7 to 9.8% against 2% at V_N, so the five codes miss the best-fit line by 3.3 to 4.6 LSB (3.9 LSB on the kit's measured curve).
+     - Misses codes_fit and model_inl
+     - Integration is split: 64 clocks at +V_M with vp on the reference diode, 64 clocks at V_d - V_M with vp on the input, then de-integration at -V_N until the trip. Every phase stays within about half the full-scale V_d of zero.
+     - convert bench at typical (codes_fit). Model INL open as logmap:spec:model_inl
+   * - DR21
+     - A plate follower must settle inside a clock, so it cannot filter. The kT/C noise of small ladder nodes (260 to 370 uV on 15 to 30 fF) and the follower's own reach vm through C_az over the total (0.14 to 0.17), adding 30 to 53 uV and taking the noise row to 100 to 111 uV (estimate, not run).
+     - Misses autozero_noise
+     - No follower. The ladder drives the plate directly through transmission gates, lad_zero carries 6 pF (kT/2C near 19 uV), lad_low 4 pF and lad_ref and lad_high about 1 pF each, and the plate sees only C_az in series with vm while az is open.
+     - noise bench at every corner (autozero_noise), ladder devices in its contributor list
+
+DC check of the ratio revision
+------------------------------
+
+DR22 comes from a DC check of the revision on the kit's models: copies of the transconductor on one bias block, one per phase at its real gate voltages, with simulated W0p68 diodes for V_d, V_M and V_N, at typical 0, 27 and 70 C and at slow, 1.62 V, 0 C. It computed DC ratios only, with no switch, integrator ramp or comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR22
+     - On the kit's curves, with split integration, M = 37 and N = 10, the five codes fit within 1.74 LSB at 27 C and the bias 30% either way moves the 11.1 nA code 0.14 LSB, but the 11.1 nA code moves -7.05 LSB from 0 to 70 C. 4.35 LSB of it is the first half of integration at 70 C, where vm lowered to 307 mV leaves the vm-side input pfet only 83 mV of V_SD above its nfet mirror diode (slope 12% low). 2.8 LSB is the curve's shape: the bump pair made the transfer expansive over 60 to 100 mV, and I(V_M)/I(V_N) falls 2.2% from 0 to 70 C.
+     - Misses midscale_drift
+     - The nfet mirrors of the transconductor are now lvt devices of W=16 L=4 (they were W=4 L=8), for room under the input pfets at 70 C, and the bump pair is W=4 (it was W=16). The landed ladder has M = 14 and N = 8. No run on the landed netlist has yet shown the drift within its row.
+     - tempco bench at every corner (midscale_drift), open as logmap:spec:midscale_drift. DC check of the scheme, scripts/ratio_dc.py (make dc-check)

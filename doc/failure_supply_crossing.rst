@@ -1,12 +1,12 @@
 Power-down current at a supply crossing
 =======================================
 
-Every switch control of the core (az, az_cmp, sel_in, ios_out, pd_n, boost and pre) was driven by a kit buffer (sky130_fd_sc_hd__buf_1) on vddd, while the local inverters that receive these controls run on vdda. With vddd at 1.62 V and vdda at 1.98 V a high control reaches only 1.62 V, so the receiving pfets see 0.36 V of gate drive and stay partly on. The powerdown bench read 748.45 nA at fast, 70 C against the specification's 100 nA, and 9.94 nA with both supplies at 1.98 V. The row did not catch this because every locked corner sets vddd equal to vdd.
+In the first build every switch control of the core (az, az_cmp, sel_in, ios_out, pd_n, boost and pre) was driven by a kit buffer (sky130_fd_sc_hd__buf_1) on vddd, while the local inverters that receive these controls run on vdda. With vddd at 1.62 V and vdda at 1.98 V a high control reaches only 1.62 V, so the receiving pfets see 0.36 V of gate drive and stay partly on. The powerdown bench read 748.45 nA at fast, 70 C against the specification's 100 nA, and 9.94 nA with both supplies at 1.98 V. The row did not catch this because every locked corner sets vddd equal to vdd.
 
 Fix
 ---
 
-Each control is to reach the core through a ``level_shift`` (spice/level_shift.spice), with these ports in this order:
+Each control now reaches the core through a ``level_shift`` (spice/level_shift.spice) after its kit buffer. The ratio scheme has eleven controls (az, az_cmp, sel_in, pd_n, boost, pre, plate_zero, plate_low, plate_high, plate_ref and clamp), and each has its own shifter. The shifter has these ports in this order:
 
 ======  =========  =====================================
 Port    Direction  Function
@@ -61,4 +61,4 @@ Every figure here comes from a run on the schematic:
 - The shifter bench at slow_cold with vdda at 1.98 V and vddd at 1.3, 1.1 and 0.9 V showed the margin. At 0.9 V the output no longer switched.
 - The shifter bench at typical with vdda at 1.98 V and vddd at 1.62 V, in plain ngspice with ``.option gmin=1e-15`` added, gave the gmin comparison.
 
-The top level in the tree does not contain the shifters yet, and the whole converter (conversion, power, offset and noise benches) has not been rerun with them in place. Neither the shifter bench nor a crossing row (vddd apart from vdda) is part of signoff/logmap.toml yet. With vddd absent both pull-downs are off and the latch keeps its last state, or an arbitrary one at power-up. No run covers a supply that is off.
+The figures above were taken before the shifters entered the top level. The top level now contains them, so every bench of the whole converter runs through them, and the crossing row powerdown_supply_crossing in signoff/logmap.toml holds the power-down current at fast, 70 C with vddd at 1.62 V and 1.98 V. The shifter bench is not a bench of the sign-off configuration. It is run at the crossings recorded in crossings.rst. With vddd absent both pull-downs are off and the latch keeps its last state, or an arbitrary one at power-up. No run covers a supply that is off.

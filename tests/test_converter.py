@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -69,10 +70,6 @@ class Stimulus(unittest.TestCase):
             self.assertIn(f"C{name}_shunt {name} 0 1p", lines)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class LogErrors(unittest.TestCase):
     def test_clean_log(self):
         self.assertFalse(converter.has_error("t_valid = 5.6e-03\nNote: Simulation executed from .control section\n"))
@@ -83,11 +80,69 @@ class LogErrors(unittest.TestCase):
 
     def test_other_errors_void_the_run(self):
         for line in ("Error: no such vector xdut.iin", "doAnalyses: TRAN:  Timestep too small",
-                     "tran simulation(s) aborted", "Error: time reversal in a bridge"):
+                     "Error: time reversal in a bridge", "Error: measure t_valid failed"):
             with self.subTest(line=line):
-                expected = "aborted" not in line
-                self.assertEqual(converter.has_error(line + "\n"), expected)
+                self.assertTrue(converter.has_error(line + "\n"))
+
+    def test_stopped_analysis_voids_the_run(self):
+        for line in ("tran simulation(s) aborted", "run simulation(s) aborted", "simulation interrupted",
+                     "Transient analysis interrupted", "TRAN ABORTED"):
+            with self.subTest(line=line):
+                self.assertTrue(converter.has_error("t_valid = 5.6e-03\n" + line + "\n"))
 
     def test_error_after_time_reversal_is_found(self):
         log = "Error: time reversal (1->0.9) in Icarus Shim VPI!\nError: measure t_valid failed\n"
         self.assertTrue(converter.has_error(log))
+
+
+HEADER = """* run at tt, 1.8 V, 27 C
+.include /kit/corners/tt.spice
+.option seed=1
+.temp 27
+.param vdd=1.8
+.param vddd=1.8
+"""
+
+
+class Header(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def header(self, text=HEADER):
+        path = Path(self.folder.name) / "header.spice"
+        path.write_text(text)
+        return path
+
+    def test_temperature_is_replaced(self):
+        lines = converter.header_lines(self.header(), temp=70)
+        self.assertEqual(lines, ["* run at tt, 1.8 V, 27 C", ".include /kit/corners/tt.spice", ".option seed=1",
+                                 ".param vdd=1.8", ".param vddd=1.8", ".temp 70"])
+
+    def test_cold_and_hot_differ(self):
+        cold = converter.header_lines(self.header(HEADER.replace(".temp", ".TEMP")), temp=0)
+        hot = converter.header_lines(self.header(HEADER.replace(".temp", ".TEMP")), temp=70)
+        self.assertEqual([line for line in cold if "temp" in line.lower()], [".temp 0"])
+        self.assertEqual([line for line in hot if "temp" in line.lower()], [".temp 70"])
+
+    def test_no_temperature_keeps_the_header(self):
+        self.assertEqual(converter.header_lines(self.header()), HEADER.splitlines())
+
+    def test_header_without_temp_line_gets_one(self):
+        text = HEADER.replace(".temp 27\n", "")
+        self.assertEqual(converter.header_lines(self.header(text), temp=0)[-1], ".temp 0")
+
+    def test_temperature_by_option_is_refused(self):
+        text = HEADER.replace(".temp 27", ".options temp=27")
+        with self.assertRaises(converter.RunError):
+            converter.header_lines(self.header(text), temp=70)
+
+    def test_missing_header_is_refused(self):
+        missing = Path(self.folder.name) / "absent.spice"
+        for temp in (None, 0):
+            with self.subTest(temp=temp), self.assertRaises(converter.RunError):
+                converter.header_lines(missing, temp=temp)
+
+
+if __name__ == "__main__":
+    unittest.main()
