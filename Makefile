@@ -1,11 +1,18 @@
 KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_1
 RTL = rtl/logmap_cosim.sv rtl/logmap_sequencer.sv
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all build convert test unit sequencer signoff dc-check clean
+.PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 clean
 
 all: convert
 
 build: build/logmap_cosim.vvp build/kit_cells.spice
+
+layout: build/layout/logmap_core.gds build/layout/bias.gds build/layout/integrator.gds build/layout/level_shift.gds
+
+build/layout/%.gds: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/$*.py
 
 build/logmap_cosim.vvp: $(RTL)
 	@mkdir -p build
@@ -16,12 +23,20 @@ build/kit_cells.spice: scripts/kit_cells.py
 	python3 scripts/kit_cells.py $@ $(KIT_CELLS)
 
 # signoff sim exits 1 while a row is open; the figures are what this target is for
-convert: build
+convert: build layout
 	signoff sim signoff/logmap.toml convert --corner typical | tee build/convert.txt
 	@grep -q "fit_error_lsb=" build/convert.txt || { echo "make: convert printed no codes" >&2; exit 1; }
 
 dc-check:
 	python3 scripts/ratio_dc.py
+
+# once, outside CI
+crossings: build
+	python3 scripts/crossings.py
+
+# once, outside CI; signoff sim exits 1 when a sample misses, and the record keeps it
+offset-200: build layout
+	-signoff sim signoff/logmap.toml offset --corner slow_cold,fast_hot --samples 200 --out build/offset-200 | tee build/offset-200.txt
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
@@ -29,7 +44,8 @@ unit:
 sequencer: build
 	bash tests/sequencer/run.sh
 
-signoff: build
+signoff: build layout
+	signoff run signoff/logmap_core.toml
 	signoff run signoff/logmap.toml
 
 test: build unit sequencer signoff

@@ -21,12 +21,16 @@ RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
 # tail headroom where it is least, in the second half of the first full-scale integration
 HALF_START = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS - 385 - 64) * converter.CLOCK
 HALF_END = HALF_START + 64 * converter.CLOCK
-TAIL = ["let tail_vsd = v(vdda) - v(xdut.xcore.xwlr.tail)",
-        f"meas tran tail_vsd_min min tail_vsd from={HALF_START:.9g} to={HALF_END:.9g}"]
+
+
+def tail_measures(setting):
+    tail = "xdut." + converter.core_net(setting["netlist"], "xcore.xwlr.tail")
+    return [f"let tail_vsd = v(vdda) - v({tail})",
+            f"meas tran tail_vsd_min min tail_vsd from={HALF_START:.9g} to={HALF_END:.9g}"], ["v(vdda)", f"v({tail})"]
 
 
 def two_codes(setting, name, current):
-    extra, saved = (TAIL, ["v(vdda)", "v(xdut.xcore.xwlr.tail)"]) if name == "350n" else ((), ())
+    extra, saved = tail_measures(setting) if name == "350n" else ((), ())
     return converter.codes(setting, setting["folder"] / f"code_{name}", current, READS, extra=extra, saved=saved)
 
 

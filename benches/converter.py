@@ -58,6 +58,20 @@ def header_lines(path, temp=None):
     return [line for line in lines if not re.match(r"\s*\.temp\b", line, re.I)] + [f".temp {temp:g}"]
 
 
+def core_net(netlist, path):
+    """A net inside the core, as xcore.xwlr.tail in the schematic or xcore.xwlr_tail once
+    the core is extracted flat."""
+    text = Path(netlist).read_text().lower() if Path(netlist).exists() else ""
+    core, _, inner = path.lower().partition(".")
+    flat = inner.replace(".", "_")
+    if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", text) and "." in inner:
+        return f"{core}.{flat}"
+    last = inner.rsplit(".", 1)[-1]
+    if inner and re.search(rf"(?<![\w.]){re.escape(last)}(?![\w.])", text):
+        return path.lower()
+    raise RunError(f"{path} is in neither the schematic nor the extracted netlist")
+
+
 def top_level(netlist):
     """spice/logmap.spice with its paths resolved for a run folder.
 

@@ -60,7 +60,7 @@ module logmap_sequencer (
   // those of power-up step 0, so the decode input is steady until run rises.
   logic low_next, high_next, deintegrate_next, autozero_next, count_window_next;
   logic pre_next, boost_next, az_next, az_cmp_next;
-  logic recover;
+  logic underflow;
 
   always_comb begin
     low_next          = 1'b0;
@@ -83,9 +83,8 @@ module logmap_sequencer (
       deintegrate_next  = step_next >= 128 && step_next < 384;
       autozero_next     = step_next >= 384;
       count_window_next = step_next >= 130 && step_next < 385;
-      az_next           = autozero_next && step_next < 510;
+      az_next           = autozero_next && step_next < 510 || deintegrate_next && underflow;
       az_cmp_next       = autozero_next;
-      boost_next        = recover && step_next >= 386 && step_next < 418;
     end
   end
 
@@ -197,15 +196,17 @@ module logmap_sequencer (
       valid <= 1'b1;
     end
 
-  // recovery boost
-  // A frame that reads 0 or over leaves vo1 far from its auto-zero level, so
-  // the next auto-zero runs 32 clocks at the boosted bias before 92 at the
-  // normal one. An in-range frame is never boosted, because the bias step
-  // moves the auto-zero point by a few millivolts.
+  // early auto-zero
+  // A trip before the first counted clock makes the code 0 and leaves vo1
+  // far below its auto-zero level, often by more than 150 mV after silence.
+  // The transconductor's auto-zero then starts in HOLD, where the plate is at
+  // zero, and has the rest of de-integration to settle at the normal bias.
   always_ff @(posedge clk or negedge en)
     if (!en)
-      recover <= 1'b0;
-    else if (count_end)
-      recover <= count_total == 8'd0 || &count_total;
+      underflow <= 1'b0;
+    else if (!count_window)
+      underflow <= 1'b0;
+    else if (trip_sync && count == 8'd0)
+      underflow <= 1'b1;
 
 endmodule

@@ -146,3 +146,30 @@ class Header(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CoreNet(unittest.TestCase):
+    SCHEMATIC = ".subckt transconductor vp vm out vdda vss nbias pbias\nXMt1 tail pbias vdda vdda p W=4 L=20\n.ends\n"
+    EXTRACTED = ".subckt logmap_core iin vdda vss\nX0 vdda pbias xwlr_tail vdda p w=4 l=20\n.ends\n"
+
+    def write(self, text):
+        import tempfile
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_schematic_keeps_the_hierarchy(self):
+        self.assertEqual(converter.core_net(self.write(self.SCHEMATIC), "xcore.xwlr.tail"), "xcore.xwlr.tail")
+
+    def test_extracted_core_is_flat(self):
+        self.assertEqual(converter.core_net(self.write(self.EXTRACTED), "xcore.xwlr.tail"), "xcore.xwlr_tail")
+
+    def test_unknown_net_fails(self):
+        with self.assertRaises(converter.RunError):
+            converter.core_net(self.write(self.EXTRACTED), "xcore.xwlr.fold")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(converter.RunError):
+            converter.core_net("/nonexistent/cells.spice", "xcore.xwlr.tail")

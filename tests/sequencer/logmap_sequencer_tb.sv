@@ -250,10 +250,18 @@ module logmap_sequencer_tb;
         check(clamp == plate_zero, $sformatf("clamp and plate_zero differ in frame %0d step %0d", f, s));
       else
         check(!plate_ref && !clamp, $sformatf("plate_ref or clamp in frame %0d step %0d", f, s));
-      check(az == (s >= 384 && s < 510), $sformatf("az in frame %0d step %0d", f, s));
+      // a frame that reads 0 starts its auto-zero in HOLD, within a few clocks
+      // of the count window's start
+      if (f < FRAMES && expected[f] == 0) begin
+        if (s < 128 || s >= 136)
+          check(az == (s >= 136 && s < 510), $sformatf("early az in frame %0d step %0d", f, s));
+      end else if (f < FRAMES) begin
+        check(az == (s >= 384 && s < 510), $sformatf("az in frame %0d step %0d", f, s));
+      end else if (s < 128 || s >= 384) begin
+        check(az == (s >= 384 && s < 510), $sformatf("az in frame %0d step %0d", f, s));
+      end
       check(az_cmp == (s >= 384), $sformatf("az_cmp in frame %0d step %0d", f, s));
-      check(boost == (s >= 386 && s < 418 && (f < FRAMES ? expected[f] == 0 || expected[f] == 255 : code == 8'd0 || over)),
-            $sformatf("boost in frame %0d step %0d", f, s));
+      check(!boost, $sformatf("boost in frame %0d step %0d", f, s));
       check(valid == (f > 0 || s >= 385), $sformatf("valid in frame %0d step %0d", f, s));
       check((^{code, over}) !== 1'bx, $sformatf("code or over unknown in frame %0d step %0d", f, s));
       check(over == (code == 8'd255), $sformatf("code %0d with over %0b in frame %0d step %0d", code, over, f, s));
