@@ -8,15 +8,18 @@ offset: transconductor and comparator residual after the power-up auto-zero, fro
 .param t_az={wake+510*clock} t_azc={wake+512*clock}
 
 * measurement windows
-.param t_gm={wake+556*clock} t_gm_end={wake+580*clock} t_fall={wake+604*clock}
+.param t_gm={wake+556*clock} t_gm_end={wake+568*clock} t_fall={wake+604*clock}
 .param t_back={wake+860*clock} t_low={wake+880*clock} t_high={wake+944*clock} t_hold={wake+1008*clock}
-.param t_stop={wake+1040*clock}
+.param t_deint={wake+1213*clock} t_stop={wake+1253*clock}
 .csparam clock={clock} wake={wake} half={vddd/2}
 .csparam t_azc={t_azc} t_gm={t_gm} t_gm_end={t_gm_end} t_fall={t_fall} t_back={t_back} t_hold={t_hold}
-.csparam t_stop={t_stop}
+.csparam t_low={t_low} t_deint={t_deint} t_stop={t_stop}
 
 * the default tolerances move the comparator part by about 0.01 mV
-.options reltol=1e-5 abstol=1e-15
+* The default gmin of 1 pS across every junction of the open az switch sinks
+* 0.6 pA from vm at any temperature and moves the held voltage 0.2 mV a
+* millisecond. The kit's own junction leakage there is a few fA.
+.options reltol=1e-5 abstol=1e-15 gmin=1e-15
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -32,11 +35,11 @@ Vaz az_src 0 pwl(0 {vddd} {t_az} {vddd} {t_az+5n} 0)
 Vazc azc_src 0 pwl(0 {vddd} {t_azc} {vddd} {t_azc+5n} 0)
 Vsel sel_src 0 pwl(0 0 {t_high} 0 {t_high+5n} {vddd} {t_hold} {vddd} {t_hold+5n} 0)
 Vzero zero_src 0 pwl(0 {vddd} {t_gm} {vddd} {t_gm+5n} 0 {t_gm_end} 0 {t_gm_end+5n} {vddd}
-+ {t_low} {vddd} {t_low+5n} 0 {t_hold} 0 {t_hold+5n} {vddd})
++ {t_low} {vddd} {t_low+5n} 0 {t_deint} 0 {t_deint+5n} {vddd})
 Vlow low_src 0 pwl(0 0 {t_gm} 0 {t_gm+5n} {vddd} {t_gm_end} {vddd} {t_gm_end+5n} 0
 + {t_low} 0 {t_low+5n} {vddd} {t_high} {vddd} {t_high+5n} 0)
 Vhigh high_src 0 pwl(0 0 {t_high} 0 {t_high+5n} {vddd} {t_hold} {vddd} {t_hold+5n} 0)
-Vref ref_src 0 0
+Vref ref_src 0 pwl(0 0 {t_hold} 0 {t_hold+5n} {vddd} {t_deint} {vddd} {t_deint+5n} 0)
 Vclamp clamp_src 0 0
 Rpd pd_n_src pd_n_in 1k
 Rboost boost_src boost_in 1k
@@ -123,11 +126,16 @@ meas tran vo1_az find v(vo1) at=$&t_azc
 meas tran t_trip when v(cmp)=$&half rise=1 from=$&t_fall to=$&t_back
 meas tran vo1_trip find v(vo1) at=$&t_trip
 
-* held voltage after a full-scale integration, back on the zero level
-let c_from = t_hold + 8 * clock
+* held voltage over a full-scale frame
+* The frame de-integrates for 205 clocks, a little less than the 350 nA code, so vo1 ends
+* near its auto-zero level and the coupling of its swing into vm cancels.
+let b2_from = t_low - 16 * clock
+meas tran held_b avg held from=$&b2_from to=$&t_low
+let c_from = t_deint + 8 * clock
 let c_to = t_stop
 meas tran held_c avg held from=$&c_from to=$&c_to
 meas tran vo1_swing max v(vo1) from=$&t_back to=$&t_stop
+meas tran vo1_end avg v(vo1) from=$&c_from to=$&c_to
 
 * input referral
 let slope_a = (a_end - a_start) / (a_to - a_from)
@@ -136,14 +144,15 @@ let gm_over_c = (slope_b - slope_a) / (input_b - input_a)
 let a_int = gm_over_c * 128 * clock
 let wlr_mv = 1e3 * slope_a / gm_over_c
 let comparator_mv = 1e3 * (vo1_trip - vo1_az) / a_int
-let frame_mv = 1e3 * (held_c - held_a)
+let frame_mv = 1e3 * (held_c - held_b)
 let swing_v = vo1_swing - vo1_az
+let vo1_return_mv = 1e3 * (vo1_end - vo1_az)
 
 * magnitudes add, which bounds either sign
 let residual_mv = abs(wlr_mv) + abs(comparator_mv) + abs(frame_mv)
 let settle_uv = 1e6 * abs(held_late - held_early)
 let diode_mv = 1e3 * diode_v
 let raw_mv = 1e3 * abs(raw_v)
-print wlr_mv comparator_mv frame_mv swing_v a_int settle_uv residual_mv raw_mv diode_mv
+print wlr_mv comparator_mv frame_mv swing_v vo1_return_mv a_int settle_uv residual_mv raw_mv diode_mv
 .endc
 .end
