@@ -19,14 +19,23 @@ The step came from the devices, not from the mirrors. A degenerated lvt pair dri
 
 The 4x boost was kept, and the project's recovery row stayed open.
 
+Ratio scheme
+------------
+
+The ratio scheme removed I_os, but not the step. Operating points of the transconductor in unity feedback (vp on the reference diode at 250 pA, the bias of the time) put its auto-zero point 3.8 mV lower at tt, 27 C, 9.5 mV lower at ss, 0 C and 1.5 mV lower at ff, 70 C with the pfet reference boosted from two to eight units. The first whole-converter run of the ratio scheme with the ladder settled (typical, schematic) read first codes of 15, 67, 122, 177 and 226 and steady second codes of 24, 79, 138, 196 and 247. The held voltage on C_az was -70.46 mV at the end of the power-up auto-zero and -73.95 mV at the end of the next frame's, and 3.5 mV of residue on vm is both the offset and the 7% of gain that the second codes show.
+
 Fix
 ---
 
-The ratio scheme removed the cause. I_os is gone, and the transconductor is auto-zeroed at zero differential input, where its balance point does not depend on the tail current apart from mismatch. The ladder that sets the plate levels hangs on the unboosted nbias, so the end of the boost does not step the plate either. The boost still covers the first 64 clocks of each frame's auto-zero.
+The transconductor's auto-zero loop now settles within one auto-zero at the normal bias, so no in-range frame is boosted:
 
-The convert bench reads the second code after silence and after 1 uA (recovery_lsb) on the current netlist. No figure of the ratio scheme is recorded in this note.
+- The normal pfet reference is four units (10 nA), which puts the loop's unity-gain frequency at 1084 Hz at typical (loops bench), a time constant near 23 clocks. Eight units gave 1962 Hz but bent the transconductor's curve, so that the DC check moved the 11.1 nA code 6.4 LSB from 0 to 70 C at ss.
+- The boost (four more units) runs in the first 128 clocks of the power-up only.
+- A frame that reads 0 leaves vo1 more than 150 mV below its auto-zero level after silence. Its auto-zero starts in HOLD, a few clocks after the count window opens, and has about 370 clocks at the normal bias. A first try boosted the first 32 clocks of the auto-zero after a frame that read 0 or over, and silence then 350 pA still read 15 against 12 at slow, 0 C (held voltage 1.2 mV from its settled value at the end of auto-zero).
+
+With these changes the convert bench reads the same first and second codes within 1 LSB at every corner, and the second code after silence and after 1 uA within 1 LSB of the first code at slow, 0 C and fast, 70 C. The figures are in the README's results.
 
 Runs
 ----
 
-The codes come from schematic simulations of the first build (two-frame runs through benches/converter.py at the typical corner), and the auto-zero points from operating points of its core.
+The first build's codes come from schematic simulations (two-frame runs through benches/converter.py at the typical corner), and its auto-zero points from operating points of its core. The ratio scheme's codes come from the convert bench (``signoff sim signoff/logmap.toml convert``) on 2026-12-22, on the schematic at typical and on the drawn cells at the other corners, and one silence run at slow, 0 C rerun with its nodes written out.

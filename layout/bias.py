@@ -187,7 +187,7 @@ def bias(layout):
 
     # ladder pfets, W=4 L=10 on pladder
     ladder = band("p", 5.2, ["lad_zero", "pladder", "lad_ref"])
-    ladder.row(4, 10, "pladder", ["lad_zero", "vdda", "pladder", "vdda"] + ["lad_ref", "vdda"] * 4)
+    ladder.row(4, 10, "pladder", ["lad_zero", "vdda", "pladder", "vdda"] + ["lad_ref", "vdda"] * 3 + ["lad_ref"])
     high = band("p", 5.2, ["lad_high", "pladder"])
     high.row(4, 10, "pladder", ["lad_high", "vdda"] * 6)
 

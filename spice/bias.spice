@@ -67,10 +67,10 @@ XMlus6 pladder pre lu6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 XMlus7 pladder pre lu7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlus8 pladder pre lu8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ladder currents, I0 = 5 nA with ratios 1/14, 1, 8 and 14
+* ladder currents, I0 = 5 nA with ratios 1/14, 1, 7 and 14
 * lad_ref sets the de-integration step, so its ratio to lad_zero is the gain
 XMlz lad_zero pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlref lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XMlref lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7
 XMlhi lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14
 
 * lad_low divides one nfet unit by seven pfet units, so I0 / I_low is 14 in
