@@ -4,9 +4,11 @@ Icarus can run one d_cosim instance per ngspice process, so every converter run
 is a deck of its own in a folder of its own.
 """
 
+import fcntl
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,6 +137,38 @@ def read_code(setting, at_name, at_time):
             for signal in [f"code{bit}" for bit in range(CODE_BITS)] + ["over", "valid"]]
 
 
+class Slot:
+    """One of a fixed number of places for a transient, shared by every bench process.
+
+    signoff runs several command benches side by side, and each would otherwise start
+    a transient for every core. A lock file per place keeps the runs to one a core."""
+
+    def __init__(self, count=None, folder=ROOT / "build/slots", wait=2.0):
+        self.count = max(1, count or os.cpu_count() or 1)
+        self.folder = Path(folder)
+        self.wait = wait
+        self.handle = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                handle = open(self.folder / f"slot_{index}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return index
+            time.sleep(self.wait)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.handle = None
+
+
 def run(folder, text, ngspice="ngspice"):
     """Run one deck in its own folder, single-threaded, and return its log."""
     folder = Path(folder)
@@ -148,7 +182,7 @@ def run(folder, text, ngspice="ngspice"):
     link.symlink_to(model)
     (folder / "deck.sp").write_text(text)
     # wait4 rather than communicate, to keep the run's own CPU time
-    with open(folder / "run.log", "w") as log_file:
+    with Slot(), open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")

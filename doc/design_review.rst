@@ -38,7 +38,7 @@ Findings on the plan
    * - DR5
      - Auto-zero of 128 clocks at normal bias is 2.3 time constants, so a frame after silence reads 8 to 59 LSB high and one after 1 uA 6 to 9 LSB low.
      - Breaks continuous conversion
-     - The first 64 clocks of every auto-zero run at the 4x boost. The count runs on the level of the synchronised trip, so a comparator already tripped at de-integration start gives code 0.
+     - The first build ran the first 64 clocks of every auto-zero at a 4x boost, which moved the auto-zero point (see Auto-zero point moved by the boost). The transconductor now runs at twice its first bias, so its loop settles within one auto-zero, the boost acts only at wake, and a frame that reads 0 starts its auto-zero in HOLD. The count runs on the level of the synchronised trip, so a comparator already tripped at de-integration start gives code 0.
      - convert bench, recovery_lsb (project row, at most 1 LSB)
    * - DR6
      - In power-down vo1 and vm float, leakage can park vo1 near vdda at fast, 70 C, and the wake then leaves up to 465 uV on C_az.
@@ -96,18 +96,18 @@ DR11 to DR18 come from a review of the first build as landed. Its benches were r
    * - DR11
      - The code was V_d over the auto-zero point I_os/G_m, and in the kit's models the transconductor's linear range grows only 15.6% from 0 to 70 C (U_T grows 25.6%) and widens with the tail current. The 11.1 nA code drifted 13 LSB, three steady frames at 11.1 nA read 99, 96 and 96, 350 nA read 197, 193 and 193, and ibias at 7 nA and 13 nA moved the 11.1 nA code by +4 and -2 LSB.
      - Misses midscale_drift, every code after the first 2 to 4 LSB off
-     - Every phase now drives the same transconductor with a PTAT step from a ladder of same-size pnp_05v5_W0p68L0p68 diodes at current ratios from one source (lad_low, lad_zero, lad_ref and lad_high at 1/14, 1, 8 and 14 times the lad_zero current), applied on the bottom plate of C_az. Auto-zero nulls the transconductor at zero input, I_os is gone, and the tail, C_int and the linear range divide out of the code. See failure_linear_range_tempco.rst.
+     - Every phase now drives the same transconductor with a PTAT step from a ladder of same-size pnp_05v5_W0p68L0p68 diodes at current ratios from one source (lad_low, lad_zero, lad_ref and lad_high at 1/14, 1, 7 and 14 times the lad_zero current), applied on the bottom plate of C_az. Auto-zero nulls the transconductor at zero input, I_os is gone, and the tail, C_int and the linear range divide out of the code. See Linear range not proportional to temperature and DC check of the ratio scheme.
      - tempco bench (midscale_drift) at every corner, open as logmap:spec:midscale_drift. convert bench, steady second frame at each current (first_code_settled). biasing bench, ibias 30% low and high (bias_independence)
    * - DR12
      - With vddd at 1.62 V and vdda at 1.98 V the analog supply drew 748 nA in power-down at fast, 70 C, because kit buffers on vddd drove the core's local inverters on vdda, whose pfets stayed partly on. Every sign-off corner ties vddd to vdd, so powerdown_current passed.
      - Misses powerdown_current at a supply crossing
-     - Every control reaches the core through a level_shift into vdda. See failure_supply_crossing.rst.
-     - powerdown bench at fast_hot with vddd at 1.62 V and 1.98 V (project row powerdown_supply_crossing). Crossing runs in crossings.rst
+     - Every control reaches the core through a level_shift into vdda. See the note on the supply crossing.
+     - powerdown bench at fast_hot with vddd at 1.62 V and 1.98 V (project row powerdown_supply_crossing). Crossing runs in Crossings
    * - DR13
      - The power-up auto-zero did not settle. vm still moved 113 uV (typical) to 302 uV (slow, 0 C) over the last 128 power-up clocks, a time constant near 77 clocks. The residual of 0.16 mV was the same at 0 C and 70 C without mismatch, so switch leakage was not its main cause. Ending the boost at clock 64 raised it to 0.54 to 0.71 mV.
      - Misses offset_after_autozero at both corners
-     - In the ratio scheme the boost scales only the transconductor's tail and the comparator, the power-up auto-zero has 382 clocks at normal bias, and the offset bench prints the movement of the held voltage over the last 128 clocks of auto-zero (settle_uv) and the held voltage after a full-scale swing of vo1 across the open az switch (frame_mv).
-     - offset bench at slow_cold and fast_hot, 20 samples (offset_after_autozero), open as logmap:spec:offset_after_autozero. On commit 696aaa5 the bench gives no figure at any corner (crossings.rst)
+     - In the ratio scheme the boost scales only the transconductor's tail and the comparator, the power-up auto-zero has 382 clocks at normal bias, and the offset bench prints the movement of the held voltage over the last 128 clocks of auto-zero (settle_uv, below 0.5 uV) and the change of the held voltage over a full-scale frame that swings vo1 across the open az switch and back (frame_mv). The leak that the first build saw was the simulator's gmin, which the bench now sets below the kit's junction leakage (see Auto-zero switches leaking at 70 C).
+     - offset bench at slow_cold and fast_hot, 20 samples (offset_after_autozero): worst 0.285 mV of 40 samples on the drawn cells (signoff sim, 2026-12-22). The 200-seed make target offset-200
    * - DR14
      - first_code_time passed by construction, because valid rises at clock 898 whatever the code, and nothing checked that the first code had settled. It was 2 to 4 LSB off the steady code.
      - The row cannot fail
@@ -122,7 +122,7 @@ DR11 to DR18 come from a review of the first build as landed. Its benches were r
      - The measurement code accepted 'tran simulation(s) aborted' as no error, and its test asserted so. It accepted the Icarus time-reversal message on a claim that no run showed. header_lines had no test, and a header that set the temperature by .option would have left both tempco runs at one temperature, with a drift of 0.
      - A failed run can read as a pass
      - An aborted or interrupted analysis voids the run, and header_lines refuses a header that sets the temperature by .option. The time-reversal message is held by a recorded comparison run.
-     - unit tests (tests/test_converter.py, LogErrors and Header). Comparison run in time_reversal.rst
+     - unit tests (tests/test_converter.py, LogErrors and Header). Comparison run in Time reversal in the Icarus shim
    * - DR17
      - The noise bench left out the comparator's sample on C_couple, about 32 uV divided by the integrator gain of 2.25 to 2.65, which would take 95.5 uV to about 97 uV at fast, 70 C (estimate, not run).
      - Costs autozero_noise margin
@@ -131,8 +131,8 @@ DR11 to DR18 come from a review of the first build as landed. Its benches were r
    * - DR18
      - Documents that the files did not back. A failure note described an I_os trim of eight stacked units where the bias block had two, the README named a CI record that it did not contain, the comparator bench used ideal switches, an ideal source on vo1, an ideal 2 pF C_couple and a fixed kit path, and no crossing run was recorded.
      - Figures without their runs
-     - The I_os trim note is removed, and the other failure notes describe the first build as history. The comparator bench uses the kit's transmission gates and MIM capacitors through the corner's header, with vo1 driven through 1 MOhm. The crossing runs are in crossings.rst.
-     - reading. The README's results section still names a CI record that it does not contain, and stays open until it names the run behind each figure
+     - The I_os trim note is removed, and the other failure notes describe the first build as history. The comparator bench uses the kit's transmission gates and MIM capacitors through the corner's header, with vo1 driven through 1 MOhm. The crossing runs are in Crossings.
+     - reading. The README's results name the run behind each figure
 
 Minor items from the same review, all closed since:
 
@@ -149,7 +149,7 @@ Minor items from the same review, all closed since:
    * - The powerdown deck drove en with no source resistance.
      - en is driven through 1 kOhm.
    * - vm, nbias, pbias, cmp_n and the top level had no wire-load estimate.
-     - logmap_core carries estimates on vm, nbias, pbias and cmp_n, and the top level on the received clock and cmp.
+     - The core, the bias, the integrator and the level shifter are drawn, and every bench simulates their extraction. The top level keeps estimates on the received clock and cmp, since the sequencer is not drawn.
 
 Review of the ratio revision
 ----------------------------
@@ -168,7 +168,7 @@ DR19 to DR21 come from a reading of the ratio revision against the specification
    * - DR19
      - A ladder fed from the boosted bias steps with it. When the boost ends 64 clocks before az opens, the plate level falls by U_T ln 4 (36 mV, more through a follower), vm takes about a seventh of it, and a loop of 59 to 77 clocks leaves 1.8 to 5.5 mV, so steady frames at 11.1 nA would read 109 to 116 against a first code of 105.
      - Brings DR11 back, misses offset, first_code_settled and recovery
-     - Only pbias is boosted. The ladder's reference mirror hangs on nbias and is never scaled.
+     - Only pbias is boosted. The ladder's reference mirror hangs on nbias and is never scaled, and the ladder is built to settle within the power-up (see Ladder start-up).
      - convert bench, steady second frame at each current (first_code_settled). offset bench, held voltage after a full-scale frame (frame_mv)
    * - DR20
      - Driving the transconductor one-sided, from 0 to V_d at full scale, takes the bump-linearised curve far enough out to compress the top codes 8.7 to 9.8% against 2% at V_N, so the five codes miss the best-fit line by 3.3 to 4.6 LSB (3.9 LSB on the kit's measured curve).
@@ -198,5 +198,5 @@ DR22 comes from a DC check of the revision on the kit's models: copies of the tr
    * - DR22
      - On the kit's curves, with split integration, M = 37 and N = 10, the five codes fit within 1.74 LSB at 27 C and the bias 30% either way moves the 11.1 nA code 0.14 LSB, but the 11.1 nA code moves -7.05 LSB from 0 to 70 C. 4.35 LSB of it is the first half of integration at 70 C, where vm lowered to 307 mV leaves the vm-side input pfet only 83 mV of V_SD above its nfet mirror diode (slope 12% low). 2.8 LSB is the curve's shape: the bump pair made the transfer expansive over 60 to 100 mV, and I(V_M)/I(V_N) falls 2.2% from 0 to 70 C.
      - Misses midscale_drift
-     - The nfet mirrors of the transconductor are now lvt devices of W=16 L=4 (they were W=4 L=8), for room under the input pfets at 70 C, and the bump pair is W=4 (it was W=16). The landed ladder has M = 14 and N = 8. No run on the landed netlist has yet shown the drift within its row.
+     - The nfet mirrors of the transconductor are now lvt devices of W=16 L=4 (they were W=4 L=8), for room under the input pfets at 70 C, and the bump pair is W=4 (it was W=16). The ladder has M = 14 and N = 7, and the DC check gives -0.88, +0.95 and -2.13 LSB at tt, ss and ff (DC check of the ratio scheme).
      - tempco bench at every corner (midscale_drift), open as logmap:spec:midscale_drift. DC check of the scheme, scripts/ratio_dc.py (make dc-check)

@@ -61,4 +61,4 @@ Every figure here comes from a run on the schematic:
 - The shifter bench at slow_cold with vdda at 1.98 V and vddd at 1.3, 1.1 and 0.9 V showed the margin. At 0.9 V the output no longer switched.
 - The shifter bench at typical with vdda at 1.98 V and vddd at 1.62 V, in plain ngspice with ``.option gmin=1e-15`` added, gave the gmin comparison.
 
-The figures above were taken before the shifters entered the top level. The top level now contains them, so every bench of the whole converter runs through them, and the crossing row powerdown_supply_crossing in signoff/logmap.toml holds the power-down current at fast, 70 C with vddd at 1.62 V and 1.98 V. The shifter bench is not a bench of the sign-off configuration. It is run at the crossings recorded in crossings.rst. With vddd absent both pull-downs are off and the latch keeps its last state, or an arbitrary one at power-up. No run covers a supply that is off.
+The figures above were taken before the shifters entered the top level. The top level now contains them, so every bench of the whole converter runs through them, and the crossing row powerdown_supply_crossing in signoff/logmap.toml holds the power-down current at fast, 70 C with vddd at 1.62 V and 1.98 V. The shifter bench is not a bench of the sign-off configuration. It is run at the crossings recorded in Crossings. With vddd absent both pull-downs are off and the latch keeps its last state, or an arbitrary one at power-up. No run covers a supply that is off.

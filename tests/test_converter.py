@@ -173,3 +173,31 @@ class CoreNet(unittest.TestCase):
     def test_missing_netlist_fails(self):
         with self.assertRaises(converter.RunError):
             converter.core_net("/nonexistent/cells.spice", "xcore.xwlr.tail")
+
+
+class Slots(unittest.TestCase):
+    def setUp(self):
+        import tempfile
+        self.folder = Path(tempfile.mkdtemp())
+
+    def test_places_are_distinct(self):
+        with converter.Slot(2, self.folder) as first, converter.Slot(2, self.folder) as second:
+            self.assertEqual({first, second}, {0, 1})
+
+    def test_a_full_set_waits_for_a_release(self):
+        import threading
+        order = []
+        holder = converter.Slot(1, self.folder, wait=0.01)
+        holder.__enter__()
+
+        def second():
+            with converter.Slot(1, self.folder, wait=0.01):
+                order.append("second")
+
+        thread = threading.Thread(target=second)
+        thread.start()
+        thread.join(0.2)
+        order.append("released")
+        holder.__exit__(None, None, None)
+        thread.join(5)
+        self.assertEqual(order, ["released", "second"])
