@@ -10,7 +10,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * auto-zero state, with the core's own az and az_cmp switches open
-* Both loops are closed below by copies of the same switch, so that a probe can
+* Both loops are closed below by transmission gates of the core's switch devices, so that a probe can
 * sit between the switch and the node it drives. Holding az_cmp low also
 * enables the comparator's gain stage, which adds its gate and Miller
 * capacitance (some fF) to the ota node beside the 2 pF of C_couple.
@@ -73,14 +73,18 @@ Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 * in feedback systems, Int. J. Electronics, 1975): a series voltage and a shunt
 * current at one point, each in a run of its own. Both probes are 0 at DC, so
 * the operating point is the closed loop's.
-Xclose_transconductor vo1 transconductor_ret close vdda 0 tgate
+XMclose_inv_n close_n close 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclose_inv_p close_n close vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclose_transconductor_n vo1 close transconductor_ret 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclose_transconductor_p vo1 close_n transconductor_ret vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vtransconductor_ret transconductor_ret transconductor_y 0
 Vtransconductor_inj transconductor_x transconductor_y dc 0 ac 0
 Itransconductor_inj 0 transconductor_x dc 0 ac 0
 Vtransconductor_fwd transconductor_x vm 0
 
 * comparator loop, ota to cin
-Xclose_comparator ota comparator_ret close vdda 0 tgate
+XMclose_comparator_n ota close comparator_ret 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclose_comparator_p ota close_n comparator_ret vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vcomparator_ret comparator_ret comparator_y 0
 Vcomparator_inj comparator_x comparator_y dc 0 ac 0
 Icomparator_inj 0 comparator_x dc 0 ac 0
