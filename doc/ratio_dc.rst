@@ -70,4 +70,4 @@ The 350 nA code falls at 70 C on the fast process, where the second half of a fu
 3   N = 7 (kept, for the codes)                                       -1.92, +3.38, -5.88 LSB
 === ================================================================= ====================================
 
-No change moved ff without moving ss the other way, so the row stays open with its best transient figure.
+No change moved ff without moving ss the other way. The row is a stretch row of the specification, so it is printed and gates nothing, and it stays on the pending list with its best transient figure.
