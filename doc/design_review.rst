@@ -33,7 +33,7 @@ Findings on the plan
    * - DR4
      - Full scale placed on the ideal logarithm puts 350 nA at codes 250 to 258, so the top code clips at slow, 0 C.
      - Costs codes_fit, clips the top code
-     - I_os is trimmed from the simulated converter (three units and a stack of two against the tail's eight), and the synchroniser latency is taken off the count. 350 nA reads 197 at typical, 187 at slow, 0 C and 207 at fast, 70 C, the corner of highest gain.
+     - The first build trimmed I_os from the simulated converter, and the synchroniser latency is taken off the count. In the ratio scheme full scale is set by the ladder's de-integration step, N = 7, and 350 nA reads 234 at typical on the drawn cells (convert bench, 2026-12-22).
      - convert bench at every corner (code_350n, over_350n)
    * - DR5
      - Auto-zero of 128 clocks at normal bias is 2.3 time constants, so a frame after silence reads 8 to 59 LSB high and one after 1 uA 6 to 9 LSB low.
@@ -66,7 +66,7 @@ Second reading of the plan
    * - DR8
      - Auto-zero removes offset but not gain. A 3 mV threshold difference between the I_b and I_os mirrors raises the gain 8.5%, and with only 4.9% margin above the worst corner 350 nA reads 255 with over set.
      - Loses the top 2 dB of the range on ordinary parts
-     - The case holds, and the spread is larger than the mirrors alone give, because the transconductor's offset moves its auto-zero point along a curved characteristic. Five seeded samples a corner spread the 350 nA code by about 7% either way (220 to 252 at fast, 70 C with the 350 nA code at 226 without mismatch). I_os was raised about 8%, so that the nominal code at fast, 70 C is 207, and the five samples there now read 198 to 214.
+     - The case holds, and the spread is larger than the mirrors alone give, because the transconductor's offset moves its auto-zero point along a curved characteristic. Five seeded samples a corner spread the 350 nA code by about 7% either way (220 to 252 at fast, 70 C with the 350 nA code at 226 without mismatch). The first build raised I_os about 8% for it. In the ratio scheme the gain is a ratio of ladder currents, and five seeded samples a corner read 217 to 249 at 350 nA with N = 7 (fullscale bench in a sign-off run on the drawn cells, 2026-12-22).
      - fullscale bench, five mismatch samples at every corner, held by the project row fullscale_headroom (over_350n must stay 0)
    * - DR9
      - The count ran while the synchronised cmp was untripped. If vo1 drifts back in HOLD (residual offset and sampled noise over 245 clocks at 350 pA) cmp untrips, I_os returns to the dump node and the count resumes.

@@ -5,4 +5,4 @@ The first whole-converter run of the ratio scheme at typical read first codes of
 
 The ladder is now built of W=4 um, L=10 um pfets from a reference of four units (10 nA), eight more units pull the gate while pre is high, and three transmission gates join the four ladder nodes during pre, so that lad_low starts from the charge of the whole ladder. pre lasts 64 clocks of the power-up. In the same transient the four ladder nodes are within 5 uV of their final levels 3.2 ms after the wake at tt 27 C, ss 0 C and ff 70 C.
 
-A first try at L=10 used pfets of W=2 to 56 um for the ratios. The DC check then gave ratios of 5.7 and 9.8 where 8 and 14 were drawn, because the kit's narrow pfets carry more current per width, and the 11.1 nA code moved 14 LSB from 0 to 70 C. Every ratio is now a count of identical W=4 um devices (8.00 and 13.99 at 27 C, tt).
+A first try at L=10 used pfets of W=2 to 56 um for the ratios. The DC check then gave ratios of 5.7 and 9.8 where 8 and 14 were drawn, because the kit's narrow pfets carry more current per width, and the 11.1 nA code moved 14 LSB from 0 to 70 C. Every ratio is now a count of identical W=4 um devices (8.00 and 13.99 at 27 C, tt, with the eight lad_ref units of that netlist; N is now 7).
