@@ -10,8 +10,9 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * auto-zero state, with the core's own az and az_cmp switches open
-* Both loops are closed below by transmission gates of the core's switch devices, so that a probe can
-* sit between the switch and the node it drives. Holding az_cmp low also
+* Both loops are closed below by transmission gates of the core's switch
+* devices, so that a probe can sit between the switch and the node it drives
+* (the comparator's, between C_couple and the pair's gate). Holding az_cmp low also
 * enables the comparator's gain stage, which adds its gate and Miller
 * capacitance (some fF) to the ota node beside the 2 pF of C_couple.
 Vpd pd_n_src 0 {vddd}
@@ -65,7 +66,7 @@ Cbias_shunt ibias 0 1p
 Xcore iin iref ibias pbias ipre lad_low lad_zero lad_ref lad_high plate vo1 vm cin ota cmp_n
 + az az_cmp sel_in pre plate_low plate_zero plate_ref plate_high clamp pd_n vdda 0 logmap_core
 Xbias ibias pbias ipre pre pd_n boost lad_low lad_zero lad_ref lad_high vdda 0 bias
-Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high 0 integrator
+Xcaps vo1 vm couple plate lad_low lad_zero lad_ref lad_high 0 integrator
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
 * transconductor loop, vo1 to vm
@@ -83,44 +84,85 @@ Itransconductor_inj 0 transconductor_x dc 0 ac 0
 Vtransconductor_fwd transconductor_x vm 0
 
 * comparator loop, ota to cin
-XMclose_comparator_n ota close comparator_ret 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclose_comparator_p ota close_n comparator_ret vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Vcomparator_ret comparator_ret comparator_y 0
-Vcomparator_inj comparator_x comparator_y dc 0 ac 0
-Icomparator_inj 0 comparator_x dc 0 ac 0
-Vcomparator_fwd comparator_x cin 0
+* For the transconductor's runs Rtie closes the loop, as in auto-zero. For
+* its own runs the loop is broken at the gate of the comparator's input pair,
+* where the loading is nil: cin carries only that gate and the core's open
+* switch, and C_couple hangs on the switch's side (couple). Vgate then holds
+* cin at the loop's own equilibrium, the level where the ota output equals
+* its input, which the control section finds by a sweep. A loop that feeds
+* back positively has such an equilibrium too, between its two latched
+* states, so its margin is measured where a closed-loop operating point
+* would latch.
+XMclose_comparator_n ota close couple 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclose_comparator_p ota close_n couple vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Rtie couple cin 1m
+Rgate gate cin 1e15
+Vgate gate 0 dc 0.4 ac 0
 
 .control
 save v(vdda) v(vddd) v(xcore.xwlr.tail) v(vo1) v(vm) v(cin) v(ota)
 save v(transconductor_x) v(transconductor_y) i(vtransconductor_ret) i(vtransconductor_fwd)
-save v(comparator_x) v(comparator_y) i(vcomparator_ret) i(vcomparator_fwd)
+save v(couple)
 
 op
-let tail_vsd_mv = 1e3 * (v(vdda) - v(xcore.xwlr.tail))
-let vo1_az_v = v(vo1)
-let cin_az_v = v(cin)
 set boost_level = $&v(vddd)
-print tail_vsd_mv vo1_az_v cin_az_v
+let sweep_top = v(vdda) - 0.5
+set sweep_top = "$&sweep_top"
 
 foreach boosted 0 1
   if $boosted > 0
     alter vboost dc = $boost_level
   end
 
-  foreach block transconductor comparator
-    alter v{$block}_inj acmag = 1
-    alter i{$block}_inj acmag = 0
-    ac dec 40 1 100meg
-    let tv = -v({$block}_y) / v({$block}_x)
-    set voltage_plot = $curplot
+  foreach part 0 1
+    if $part < 1
+      set block = transconductor
+      alter rtie = 1m
+      alter rgate = 1e15
+      op
+      if $boosted < 1
+        let tail_vsd_mv = 1e3 * (v(vdda) - v(xcore.xwlr.tail))
+        let vo1_az_v = v(vo1)
+        print tail_vsd_mv vo1_az_v
+      end
+      alter vtransconductor_inj acmag = 1
+      alter itransconductor_inj acmag = 0
+      ac dec 40 1 100meg
+      let tv = -v(transconductor_y) / v(transconductor_x)
+      set voltage_plot = $curplot
 
-    alter v{$block}_inj acmag = 0
-    alter i{$block}_inj acmag = 1
-    ac dec 40 1 100meg
-    let ti = -i(v{$block}_ret) / i(v{$block}_fwd)
-    let tv = {$voltage_plot}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    alter i{$block}_inj acmag = 0
+      alter vtransconductor_inj acmag = 0
+      alter itransconductor_inj acmag = 1
+      ac dec 40 1 100meg
+      let ti = -i(vtransconductor_ret) / i(vtransconductor_fwd)
+      let tv = {$voltage_plot}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      alter itransconductor_inj acmag = 0
+    else
+      set block = comparator
+      alter rtie = 1e15
+      alter rgate = 1m
+      * equilibrium: a coarse sweep of cin over the pair's working range,
+      * then a fine one around the first crossing; each point takes gmin
+      * stepping, so the steps are few
+      dc vgate 0.15 $sweep_top 10m
+      meas dc cin_coarse when v(ota)=v(cin) cross=1
+      let fine_lo = cin_coarse - 10m
+      let fine_hi = cin_coarse + 10m
+      dc vgate $&fine_lo $&fine_hi 200u
+      meas dc cin_equilibrium when v(ota)=v(cin) cross=1
+      alter vgate dc = $&cin_equilibrium
+      op
+      if $boosted < 1
+        let cin_az_v = v(cin)
+        let cin_error_mv = 1e3 * (v(ota) - v(cin))
+        print cin_az_v cin_error_mv
+      end
+      alter vgate acmag = 1
+      ac dec 40 1 100meg
+      let loop = -v(couple) / v(cin)
+      alter vgate acmag = 0
+    end
 
     * A loop that feeds back positively starts near 180 deg. The phase is
     * shifted so that its low-frequency value lies in (-270, 90], which makes

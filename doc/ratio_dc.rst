@@ -60,7 +60,7 @@ In the first attempt the vm-side input pfet was squeezed at 70 C during the firs
 Attempts on the full-scale drift
 --------------------------------
 
-The 350 nA code falls at 70 C on the fast process, where the second half of a full-scale integration drives the transconductor with V_d - V_M up to 4.6 U_T and its curve compresses, and it rises on the slow process. The tempco bench read 223 at 0 C and 217 at 70 C at fast_hot on attempt 6 of the table above (389.6 ppm/C against a limit of 300). Each line below is a run of ``make dc-check`` on a copy of the netlist with one change.
+The 350 nA code falls at 70 C on the fast process, where the second half of a full-scale integration drives the transconductor with V_d - V_M up to 4.6 U_T and its curve compresses, and it rises on the slow process. The tempco bench read 223 at 0 C and 217 at 70 C at fast_hot on attempt 6 of the table above (389.6 ppm/C against a limit of 300). With N = 7 the tempco bench of the CI run of 2026-12-23 (commit 4f55d11, drawn cells) read 237 at 0 C and 231 at 70 C there, 366.3 ppm/C, and 124.2 and 122.6 ppm/C at slow_cold and typical. Each line below is a run of ``make dc-check`` on a copy of the netlist with one change.
 
 === ================================================================= ====================================
 #   Change from attempt 6                                             350 nA code, 0 to 70 C (tt, ss, ff)
