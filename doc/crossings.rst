@@ -68,7 +68,7 @@ slow_cold is the sign-off corner of that name. It is listed so that the other cr
 Results
 -------
 
-Every row that signoff judged was met at every crossing. The hold_clamp row was not measured, and the offset bench gave no figure (see Findings).
+Every row that signoff judged was met at every crossing: both loop margins, autozero_noise, powerdown_current, powerdown_supply_crossing and hold_clamp. offset_after_autozero is set over mismatch samples, so it was not judged without them; the offset bench's figures stand in the last table.
 
 .. list-table:: Loop margins (rows transconductor_loop_margin and comparator_loop_margin, at least 60 deg)
    :header-rows: 1
@@ -78,63 +78,72 @@ Every row that signoff judged was met at every crossing. The hold_clamp row was 
      - Comparator
      - Transconductor, boosted
      - Comparator, boosted
+     - Comparator loop equilibrium
      - Tail V_SD
      - Verdict
    * - slow_cold
-     - 91.4 deg
-     - 91.4 deg
-     - 92.1 deg
-     - 90.9 deg
-     - 268 mV
+     - 91.6 deg
+     - 91.3 deg
+     - 91.9 deg
+     - 91.0 deg
+     - 0.469 V
+     - 235 mV
      - met
    * - fast_hot_low_supply
-     - 91.2 deg
-     - 90.2 deg
-     - 92.1 deg
-     - 89.2 deg
-     - 1087 mV
+     - 91.6 deg
+     - 89.8 deg
+     - 92.0 deg
+     - 89.4 deg
+     - 0.358 V
+     - 1054 mV
      - met
    * - fast_hot_vddd_low
-     - 91.2 deg
-     - 89.7 deg
-     - 92.1 deg
-     - 88.4 deg
-     - 1442 mV
+     - 91.6 deg
+     - 89.1 deg
+     - 92.0 deg
+     - 88.6 deg
+     - 0.359 V
+     - 1409 mV
      - met
    * - fast_hot_vddd_high
-     - 91.2 deg
-     - 90.2 deg
-     - 92.1 deg
-     - 89.2 deg
-     - 1087 mV
+     - 91.6 deg
+     - 89.8 deg
+     - 92.0 deg
+     - 89.4 deg
+     - 0.358 V
+     - 1054 mV
      - met
    * - slow_cold_vddd_low
-     - 91.5 deg
-     - 91.3 deg
-     - 92.1 deg
-     - 90.7 deg
-     - 622 mV
+     - 91.6 deg
+     - 91.2 deg
+     - 92.0 deg
+     - 90.8 deg
+     - 0.471 V
+     - 589 mV
      - met
    * - slow_cold_vddd_high
-     - 91.5 deg
-     - 91.4 deg
-     - 92.1 deg
-     - 90.9 deg
-     - 268 mV
-     - met
-   * - slow_passives_low
-     - 91.3 deg
+     - 91.6 deg
      - 91.3 deg
      - 92.0 deg
-     - 90.7 deg
-     - 275 mV
+     - 91.0 deg
+     - 0.469 V
+     - 235 mV
+     - met
+   * - slow_passives_low
+     - 91.5 deg
+     - 91.1 deg
+     - 91.8 deg
+     - 90.8 deg
+     - 0.469 V
+     - 242 mV
      - met
    * - fast_passives_high
-     - 91.4 deg
-     - 90.0 deg
+     - 91.7 deg
+     - 89.4 deg
      - 92.2 deg
-     - 88.7 deg
-     - 1433 mV
+     - 88.9 deg
+     - 0.359 V
+     - 1400 mV
      - met
 
 .. list-table:: Noise (row autozero_noise, at most 100 uV, a .noise estimate) and power-down current (rows powerdown_current and powerdown_supply_crossing, at most 100 nA)
@@ -147,57 +156,55 @@ Every row that signoff judged was met at every crossing. The hold_clamp row was 
      - Power-down current
      - Verdict
    * - slow_cold
-     - 69.4 uV
-     - 33.5 uV
-     - 3.62
-     - 0.165 nA
+     - 65.4 uV
+     - 19.0 uV
+     - 6.63
+     - 0.224 nA
      - met
    * - fast_hot_low_supply
-     - 77.4 uV
-     - 32.2 uV
-     - 4.21
-     - 4.89 nA
+     - 75.1 uV
+     - 18.3 uV
+     - 7.68
+     - 4.94 nA
      - met
    * - fast_hot_vddd_low
-     - 77.7 uV
-     - 31.8 uV
-     - 4.27
-     - 6.74 nA
+     - 75.5 uV
+     - 18.0 uV
+     - 7.85
+     - 6.81 nA
      - met
    * - fast_hot_vddd_high
-     - 76.8 uV
-     - 32.2 uV
-     - 4.21
-     - 4.89 nA
+     - 74.6 uV
+     - 18.3 uV
+     - 7.68
+     - 4.94 nA
      - met
    * - slow_cold_vddd_low
-     - 69.2 uV
-     - 32.1 uV
-     - 3.79
-     - 0.253 nA
+     - 65.6 uV
+     - 18.1 uV
+     - 6.97
+     - 0.328 nA
      - met
    * - slow_cold_vddd_high
-     - 68.7 uV
-     - 33.5 uV
-     - 3.62
-     - 0.165 nA
+     - 64.7 uV
+     - 19.0 uV
+     - 6.63
+     - 0.224 nA
      - met
    * - slow_passives_low
-     - 72.2 uV
-     - 28.3 uV
-     - 4.58
-     - 0.165 nA
+     - 69.7 uV
+     - 16.2 uV
+     - 8.26
+     - 0.224 nA
      - met
    * - fast_passives_high
-     - 74.2 uV
-     - 36.8 uV
-     - 3.43
-     - 6.74 nA
+     - 70.4 uV
+     - 20.7 uV
+     - 6.38
+     - 6.81 nA
      - met
 
-The power-down current did not move with vddd at any crossing (equal to four digits at 1.62 V and 1.98 V), so one figure is given for each.
-
-.. list-table:: Comparator (row hold_clamp, at most 10 mV) and level shifter (no row)
+.. list-table:: Comparator (row hold_clamp, at most 10 mV), level shifter (no row) and offset bench without mismatch (its row is set over mismatch samples)
    :header-rows: 1
 
    * - Crossing
@@ -207,75 +214,86 @@ The power-down current did not move with vddd at any crossing (equal to four dig
      - Supply in HOLD, clamped
      - Shifter rise, fall
      - Shifter vdda current, high, low
+     - Offset residual, frame, settle
    * - slow_cold
      - 9.77 us
      - -0.073 mV
      - 0.001 mV
      - 12.4 nA
-     - 0.86, 0.95 ns
-     - 5.0, 5.1 pA
+     - 1.33, 2.97 ns
+     - 5.0, 5.5 pA
+     - 0.121 mV, 0.035 mV, 2.1 uV
    * - fast_hot_low_supply
      - 8.60 us
      - 0.219 mV
      - 0.001 mV
      - 15.3 nA
-     - 0.59, 0.57 ns
-     - 22.5, 18.1 pA
+     - 0.88, 1.80 ns
+     - 22.5, 18.2 pA
+     - 0.149 mV, 0.069 mV, 0.0 uV
    * - fast_hot_vddd_low
      - 8.49 us
      - 0.257 mV
      - 0.008 mV
      - 16.4 nA
-     - 0.40, 0.41 ns
+     - 0.61, 1.49 ns
      - 30.5, 25.7 pA
+     - 0.197 mV, 0.130 mV, 0.0 uV
    * - fast_hot_vddd_high
-     - 8.65 us
-     - 0.213 mV
+     - 8.64 us
+     - 0.212 mV
      - 0.001 mV
      - 15.3 nA
-     - 0.60, 0.57 ns
+     - 0.82, 1.70 ns
      - 22.5, 18.1 pA
+     - 0.187 mV, 0.068 mV, 0.0 uV
    * - slow_cold_vddd_low
      - 9.64 us
-     - -0.030 mV
+     - -0.029 mV
      - 0.002 mV
      - 12.4 nA
-     - 0.49, 0.97 ns
-     - 7.6, 8.9 pA
+     - 0.97, 2.18 ns
+     - 7.6, 9.3 pA
+     - 0.156 mV, 0.072 mV, 1.0 uV
    * - slow_cold_vddd_high
      - 9.82 us
      - -0.077 mV
      - 0.001 mV
      - 12.4 nA
-     - 0.83, 0.83 ns
-     - 5.0, 5.1 pA
+     - 1.16, 2.46 ns
+     - 5.0, 5.5 pA
+     - 0.137 mV, 0.035 mV, 2.1 uV
    * - slow_passives_low
      - 9.77 us
      - -0.076 mV
      - 0.001 mV
      - 12.4 nA
-     - 0.86, 0.95 ns
-     - 5.0, 5.1 pA
+     - 1.33, 2.97 ns
+     - 5.0, 5.5 pA
+     - 0.151 mV, 0.053 mV, 0.7 uV
    * - fast_passives_high
      - 8.52 us
      - 0.252 mV
      - 0.001 mV
      - 16.4 nA
-     - 0.41, 0.42 ns
+     - 0.53, 1.29 ns
      - 30.5, 25.7 pA
+     - 0.179 mV, 0.090 mV, 0.1 uV
+
+The power-down current moved by less than 0.001 nA between vddd of 1.62 V and 1.98 V at every crossing (powerdown bench at both levels), so one figure is given for each.
 
 Findings
 --------
 
-The offset bench gave no figure at any crossing. Its comparator never tripped on the slow fall, so the measures t_trip and vo1_trip found nothing, and residual_mv, which rests on them, was not printed. The failure is not a crossing's. The same bench at the typical corner fails in the same way. There the G_m window leaves vo1 at 0.5786 V, the slow fall brings it only to 0.5317 V by the end of its window, 1.6 mV above the auto-zero level of 0.5301 V, and cmp stays low. offset_after_autozero, offset_before_autozero and diode_pair_mismatch therefore have no figure on this netlist.
-
-signoff reported hold_clamp as not measured at every crossing, because a figure of 0.001 to 0.008 against a limit of 10 mV looks to it like a figure printed without its prefix. The bench entry of this netlist does not list cmp_drop_mv under as_printed. Read against the limit, every value is far inside it.
+No row was missed at any crossing.
 
 The comparator's trip delay on its testbench is 8.5 to 9.8 us at every crossing, longer than one clock (6.25 us). No row holds it. It is a code offset of one to two clocks that moves by about 0.2 clock between the fast, hot and the slow, cold crossings.
 
-The level shifter switched at every crossing. Its slowest edge was 0.97 ns (slow and cold, vdda 1.98 V, vddd 1.62 V), and its largest static current 30.5 pA from vdda (fast and hot, vdda 1.98 V).
+The level shifter switched at every crossing. Its slowest edge was 2.97 ns (slow transistors at 0 C and 1.62 V, the fall), and its largest static current 30.5 pA from vdda (fast and hot with vdda at 1.98 V).
+
+Without mismatch the offset bench's residual stays at 0.12 to 0.20 mV over the crossings, the largest at fast and hot with vdda at 1.98 V and vddd at 1.62 V.
 
 Runs
 ----
 
-Every figure here comes from the schematic of commit 696aaa5 with scripts/crossings.py added, run on 2026-12-22 by ``python3 scripts/crossings.py``, two crossings side by side on one core each. The offset bench at typical was run by ``signoff sim signoff/logmap.toml offset --corner typical --samples 0`` on the same netlist, and the levels of vo1 come from a copy of that run's deck with measures of vo1 and cmp added.
+Every figure here comes from ``make build layout`` and ``python3 scripts/crossings.py --jobs 4`` (the command of ``make crossings``, with four crossings side by side) on a clean clone of commit 8e31a72, run on 2026-12-23, with the drawn blocks extracted as in the sign-off: each crossing's runs are in build/crossings/NAME/ and its output in build/crossings/NAME.log. An earlier run of the same script on the schematic of commit 696aaa5 (2026-12-22) found the offset bench without a figure at every crossing and at typical, because its comparator never tripped on the slow fall of that bench; the offset bench was rebuilt since, and the figures above replace that run's.

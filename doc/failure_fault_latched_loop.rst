@@ -13,4 +13,4 @@ The patch now makes the same slip in the netlist and in layout/logmap_core.py (c
 
 The loops bench now breaks the comparator loop at the gate of the input pair, where the loading is nil. A sweep of the gate finds the level where the ota output equals its input, the loop's equilibrium, and a voltage source holds the gate there while an AC source at the gate gives the loop gain. A positive loop has such an equilibrium too, between its latched states. The transconductor's loop is measured as before, with the comparator loop closed.
 
-On the unfaulted drawn cells the new comparator margins are 90.70, 91.30 and 89.04 deg at typical, slow_cold and fast_hot, where the closed-loop measure read 90.69, 91.29 and 89.00 deg in the CI run of 4f55d11 (``signoff sim signoff/logmap.toml loops`` at each corner, 2026-12-23). On the patched copy the margin is -87.0 deg at typical, and -87.5 to -85.6 deg over the three corners in a run of the fault alone.
+On the unfaulted drawn cells the new comparator margins are 90.70, 91.30 and 89.04 deg at typical, slow_cold and fast_hot in the CI run of commit 8e31a72 (2026-12-23), where the closed-loop measure read 90.69, 91.29 and 89.00 deg in the CI run of 4f55d11. The transconductor's margins are the same in both runs to 0.001 deg. In the fault check of the 8e31a72 run the faulted copy reads -87.5 to -85.6 deg over the three corners, and the fault is caught.

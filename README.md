@@ -65,6 +65,8 @@ Runs:
 
 In that CI run `signoff run signoff/logmap_core.toml` ends SIGNOFF PASS: zero Magic DRC errors and a netgen LVS match for the core, the bias and the integrator, core_autozero_noise met at every corner, and the planted layout fault (pd_n moved onto vp) caught by LVS. `signoff run signoff/logmap.toml` ends SIGNOFF OPEN: every row that has a bench is met at every corner it is set for, the planted comparator fault is caught (comparator margin -87.5 to -85.6 deg), and the stretch row fullscale_drift is missed at fast_hot (366.3 ppm/C against 300, see `doc/ratio_dc.rst`); it gates nothing and stands in `signoff/pending`. The rows of the real-number model and of the sequencer's own sign-off are not built yet and stand there too.
 
+Two runs outside CI, on clean clones of 8e31a72 (2026-12-23): the offset bench over 200 mismatch samples a corner (`make offset-200`) holds every sample at slow_cold but misses at fast_hot in 9 of 200, worst 0.712 mV, all from the comparator's trip level; it stands in `signoff/pending` as offset_200_seeds (`doc/offset_200.rst`). Each block's shortest bench at eight crossings of supply, temperature and passives (`make crossings`) met every row that signoff judged there (`doc/crossings.rst`).
+
 signoff's table in the converter's configuration marks the rows of the plain decks (offset, loops, noise, powerdown, comparator) "on the schematic" and notes that the kit's standard cells in those decks are simulated from their SPICE netlists. The `cells.spice` of each of those runs holds Magic's extraction of the drawn blocks, so their drawn columns are figures of the extraction with the kit's cells as SPICE. The same noise deck on the core's own configuration is marked as layout.
 
 The transconductor's tail V_SD is the least over a full-scale frame at 350 nA; 235 mV at slow, 0 C is about 10 U_T. The comparator's trip delay on its bench is 9.3, 9.8 and 8.5 us at the three corners (no row holds it). Power splits into the analog supply, the sequencer's library power and the kit's cells.
