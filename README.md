@@ -8,7 +8,7 @@ The converter is dual-slope, and its code is a ratio of PTAT voltages through on
 
 | Phase | Clocks | vp | C_az plate | Transconductor input |
 |---|---|---|---|---|
-| Auto-zero | 128 (and from clock 132 of a frame whose count is 0) | reference diode | lad_zero | 0 |
+| Auto-zero | 128 (and from about clock 132 of a frame whose code is 0) | reference diode | lad_zero | 0 |
 | Integrate, first half | 64 | reference diode | lad_low | +V_M, V_M = U_T ln 14 |
 | Integrate, second half | 64 | input diode | lad_high | V_d - V_M |
 | De-integrate | up to 255, until the comparator trips | reference diode | lad_ref | -V_N, V_N = U_T ln 7 |
@@ -119,9 +119,11 @@ CI (`.ci/run`) installs what is missing, builds everything from source and runs 
 | Run | Time |
 |---|---|
 | CI wall time, 8 cores (`.ci/run` on a clean clone of 8e31a72, empty HOME, 2026-12-23; a `nice -n 19` offset run shared the machine) | 3358 s |
+| CI wall time, 8 cores (`.ci/run` on a clean clone of d9b9914, empty HOME, 2026-12-23, nothing beside it; the same figures to the last digit) | 3586 s |
 | longest ngspice run, CPU time (two-frame converter transient, 350 pA, fast, 70 C, CI run of 8e31a72) | 553 s |
+| longest ngspice run, CPU time (CI run of d9b9914) | 630 s |
 
-CI misses its 30-minute aim by about 26 minutes. Of its 3358 s, the spec check of `signoff run signoff/logmap.toml` took 3257 s: 58 converter transients of 4.8 to 9.2 CPU-minutes each (convert, tempco, biasing and power, and 15 one-frame mismatch samples of fullscale) and 40 mismatch samples of the offset bench, on 8 cores.
+CI misses its 30-minute aim by 26 to 30 minutes. Of the 3358 s of the run of 8e31a72, the spec check of `signoff run signoff/logmap.toml` took 3257 s (3482 s of 3586 in the run of d9b9914): 58 converter transients of 4.8 to 9.2 CPU-minutes each (convert, tempco, biasing and power, and 15 one-frame mismatch samples of fullscale) and 40 mismatch samples of the offset bench, on 8 cores.
 
 Other targets, run once outside CI: `make dc-check` (the DC estimate of the codes, `doc/ratio_dc.rst`), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, `doc/crossings.rst`) and `make offset-200` (200 mismatch samples of the offset bench at slow_cold and fast_hot, `doc/offset_200.rst`).
 
