@@ -1,13 +1,14 @@
 KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_1
 RTL = rtl/logmap_cosim.sv rtl/logmap_sequencer.sv
 PYTHON_EXE ?= /opt/eda/bin/python3
-export PYTHON_EXE
+FLOW_HOME ?= /opt/orfs/flow
+export PYTHON_EXE FLOW_HOME
 
 .PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 clean
 
 all: convert
 
-build: build/logmap_cosim.vvp build/kit_cells.spice
+build: build/logmap_cosim.vvp build/kit_cells.spice build/flow/logmap_sequencer.v
 
 layout: build/layout/logmap_core.gds build/layout/bias.gds build/layout/integrator.gds build/layout/level_shift.gds
 
@@ -17,6 +18,10 @@ build/layout/%.gds: $(wildcard layout/*.py)
 build/logmap_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# the power bench reads the routed netlist and its SPEF from build/flow
+build/flow/logmap_sequencer.v: rtl/logmap_sequencer.sv $(wildcard flow/*) benches/flow.py
+	python3 benches/flow.py --results build/flow
 
 build/kit_cells.spice: scripts/kit_cells.py
 	@mkdir -p build

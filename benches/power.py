@@ -1,13 +1,13 @@
-"""power bench: one steady frame at 11.1 nA on transistors, plus the sequencer's library power."""
+"""power bench: one steady frame at 11.1 nA on transistors, plus the routed sequencer's library power."""
 
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import converter
+import flow
 import supply
 
 I_IN = 11.1e-9
@@ -21,6 +21,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_s
 LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 SCRIPTS = converter.ROOT / "scripts"
+ROUTED = converter.ROOT / "build/flow"
 
 
 def frame_measures():
@@ -60,40 +61,47 @@ def tool(command, folder, name, **settings):
     return log
 
 
-def synthesise(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    tool(["yosys", "-q", "-c", str(SCRIPTS / "sequencer_synth.tcl")], folder, "yosys",
-         LIBERTY=LIBERTY, RTL=converter.ROOT / "rtl/logmap_sequencer.sv",
-         NETLIST=folder / "netlist.v", STAT=folder / "cells.txt")
+def routed_design(folder=ROUTED):
+    """The routed sequencer's netlist and parasitics, which make build leaves."""
+    paths = folder / "logmap_sequencer.v", folder / "logmap_sequencer.spef"
+    for path in paths:
+        if not path.is_file():
+            raise converter.RunError(f"{path} is missing; make build routes the sequencer")
+    return paths
 
 
-def library_power(folder, code):
+def library_power(folder, code, netlist, spef):
     # Gate-level run of one steady frame, with cmp tripping half a clock into the
     # count that the transistor run gave.
+    folder.mkdir(parents=True, exist_ok=True)
     tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
-          str(SCRIPTS / "sequencer_activity.sv"), "netlist.v", *map(str, CELL_MODELS)], folder, "iverilog")
+          str(SCRIPTS / "sequencer_activity.sv"), str(netlist), *map(str, CELL_MODELS)], folder, "iverilog")
     log = tool(["vvp", "-n", "activity.vvp", f"+trip={code + 0.5:g}", "+vcd=frame.vcd"], folder, "vvp")
     frame = re.search(r"(?m)^frame code = (\d+)$", log)
     if not frame or int(frame[1]) != code:
         raise converter.RunError(f"the gate-level frame does not give code {code}; see vvp.log")
 
     report = tool(["sta", "-no_splash", "-exit", str(SCRIPTS / "sequencer_power.tcl")], folder, "sta",
-                  LIBERTY=LIBERTY, NETLIST="netlist.v", VCD="frame.vcd")
+                  LIBERTY=LIBERTY, NETLIST=netlist, SPEF=spef, VCD="frame.vcd")
+    check_parasitics(report)
     if supply.annotated_pins(report) == 0:
         raise converter.RunError("OpenSTA took no activity from frame.vcd")
     return supply.library_power_uw(report)
 
 
+def check_parasitics(report):
+    try:
+        flow.check_annotation(report)
+    except flow.FlowError as error:
+        raise converter.RunError(f"sequencer power: {error}") from None
+
+
 def main():
     setting = converter.corner()
-    logic = setting["folder"] / "logic"
+    netlist, spef = routed_design()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        frame = pool.submit(transistor_frame, setting)
-        netlist = pool.submit(synthesise, logic)
-        values, code = frame.result()
-        netlist.result()
-    logic_uw = library_power(logic, code)
+    values, code = transistor_frame(setting)
+    logic_uw = library_power(setting["folder"] / "logic", code, netlist, spef)
 
     analog_uw = supply.supply_power_uw(converter.value(values, "vdda_frame_a"), setting["vdd"])
     cells_uw = supply.supply_power_uw(converter.value(values, "vddd_frame_a"), setting["vddd"])

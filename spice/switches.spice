@@ -9,18 +9,6 @@ XMpassn a ctl b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XMpassp a ctl_n b vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tgate
 
-.subckt ios_steer ios vo1 ctl vdda vss
-* ctl high sends I_os into vo1, low into the dump node
-XMinvn ctl_n ctl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMinvp ctl_n ctl vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMout vo1 ctl_n ios vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdump dump ctl ios vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two nfet diodes hold the dump node near the middle of the vo1 swing, so the
-* source drain barely moves when I_os is steered
-XMdump1 dump dump mid vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdump2 mid mid vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends ios_steer
-
 .subckt vp_mux in ref vp sel vdda vss
 * sel high puts vp on the input diode, low on the reference
 XMinvn sel_n sel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,14 +1,18 @@
 import re
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import converter
 import power
 import supply
 
-REPORT = (Path(__file__).resolve().parent / "cases/sequencer_report_power.txt").read_text()
+CASES = Path(__file__).resolve().parent / "cases"
+REPORT = (CASES / "sequencer_report_power.txt").read_text()
 
 
 class SupplyPower(unittest.TestCase):
@@ -55,6 +59,38 @@ class LibraryPower(unittest.TestCase):
     def test_missing_activity_is_refused(self):
         with self.assertRaises(ValueError):
             supply.annotated_pins(REPORT.replace("Annotated 573 pin activities.", ""))
+
+
+class RoutedDesign(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="logmap_power_test_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_both_files_are_found(self):
+        for name in ("logmap_sequencer.v", "logmap_sequencer.spef"):
+            (self.folder / name).write_text("")
+        self.assertEqual(power.routed_design(self.folder),
+                         (self.folder / "logmap_sequencer.v", self.folder / "logmap_sequencer.spef"))
+
+    def test_missing_netlist_or_parasitics_is_refused(self):
+        with self.assertRaises(converter.RunError):
+            power.routed_design(self.folder)
+        for name in ("logmap_sequencer.v", "logmap_sequencer.spef"):
+            (self.folder / name).write_text("")
+            with self.assertRaises(converter.RunError):
+                power.routed_design(self.folder)
+            (self.folder / name).unlink()
+
+    def test_report_without_parasitics_is_refused(self):
+        with self.assertRaises(converter.RunError):
+            power.check_parasitics(REPORT)
+
+    def test_annotated_report_passes(self):
+        timing = (CASES / "flow_timing_slow.txt").read_text()
+        annotation = timing[timing.index("Found "):timing.index("Startpoint")]
+        power.check_parasitics(annotation + REPORT)
+        with self.assertRaises(converter.RunError):
+            power.check_parasitics(annotation.replace("floating clkload0/Y\n", "") + REPORT)
 
 
 class FrameWindow(unittest.TestCase):
