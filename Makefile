@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE FLOW_HOME
 
-.PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 clean
+.PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 plots datasheet clean
 
 all: convert
 
@@ -42,6 +42,14 @@ crossings: build
 # once, outside CI; signoff sim exits 1 when a sample misses, and the record keeps it
 offset-200: build layout
 	-signoff sim signoff/logmap.toml offset --corner slow_cold,fast_hot --samples 200 --out build/offset-200 | tee build/offset-200.txt
+
+# from the sign-off run that make test leaves in build/signoff; RUN names it
+plots:
+	python3 scripts/plots.py build/signoff
+
+datasheet:
+	@test -n "$(RUN)" || { echo "make: name the run, as in make datasheet RUN='CI run of commit ...'" >&2; exit 1; }
+	python3 scripts/datasheet.py build/signoff "$(RUN)"
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -267,5 +267,5 @@ def first_code(setting, folder, current, temp=None, ibias=I_BIAS):
 
 
 def workers():
-    """Transients run side by side, one thread each, as many as the machine has cores."""
-    return max(1, os.cpu_count() or 1)
+    """Transients run side by side, one thread each, as many as the process may use cores."""
+    return max(1, min(os.cpu_count() or 1, len(os.sched_getaffinity(0))))

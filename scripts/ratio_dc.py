@@ -26,6 +26,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 RESCAP = {"tt": "res_typical__cap_typical", "ss": "res_high__cap_high", "ff": "res_low__cap_low"}
 SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
+# 61 currents over the range for the full-range linearity
+RANGE = list(numpy.logspace(numpy.log10(350e-12), numpy.log10(350e-9), 61))
+DIODES = CURRENTS + RANGE
 I_REF = 250e-12
 I_BIAS = 10e-9
 HALF = 64
@@ -57,7 +60,7 @@ def deck(process, temp, transconductor):
         lines.append(f"Vplate_{name} plate_{name} 0 {vdd if name == 'zero' else 0}")
     lines.append("Xplate lad_low lad_zero lad_ref lad_high plate plate_low plate_zero plate_ref plate_high vdda 0 plate_driver")
     lines += [f"Iref 0 ref {I_REF:g}", "XQref 0 0 ref sky130_fd_pr__pnp_05v5_W0p68L0p68"]
-    for index, current in enumerate(CURRENTS):
+    for index, current in enumerate(DIODES):
         lines += [f"Iin{index} 0 in{index} {current:g}", f"XQin{index} 0 0 in{index} sky130_fd_pr__pnp_05v5_W0p68L0p68"]
 
     # follower copy finds the auto-zero level, the swept copy gives I(vm)
@@ -66,7 +69,7 @@ def deck(process, temp, transconductor):
               "Xswept vp vm vo1 vdda 0 ibias pbias transconductor"]
 
     lines += [".control", "op", "echo level_ref $&v(ref)", "echo level_az $&v(vm_az)"]
-    lines += [f"echo level_in{index} $&v(in{index})" for index in range(len(CURRENTS))]
+    lines += [f"echo level_in{index} $&v(in{index})" for index in range(len(DIODES))]
     for name in PLATES:
         lines += [f"alter vplate_{other} dc = {vdd if other == name else 0}" for other in PLATES]
         lines += ["op", f"echo plate_{name} $&v(plate)"]
@@ -87,7 +90,7 @@ def simulate(folder, text):
     if done.returncode or re.search(r"(?mi)^error|singular|timestep too small", log):
         raise RuntimeError(f"ngspice failed in {folder}")
     levels = {name: float(value) for name, value in re.findall(rf"(?m)^((?:level|plate)_\w+) ({NUMBER})$", log)}
-    expected = {"level_ref", "level_az", *(f"level_in{k}" for k in range(len(CURRENTS))), *(f"plate_{p}" for p in PLATES)}
+    expected = {"level_ref", "level_az", *(f"level_in{k}" for k in range(len(DIODES))), *(f"plate_{p}" for p in PLATES)}
     if set(levels) != expected:
         raise RuntimeError(f"{folder}: missing levels {sorted(expected - set(levels))}")
     curve = numpy.loadtxt(folder / "curve.txt")
@@ -95,7 +98,7 @@ def simulate(folder, text):
 
 
 def codes(levels, vm, current):
-    """Codes of the five currents from one corner's levels and swept curve."""
+    """Codes of the five currents and of the range from one corner's levels and swept curve."""
     order = numpy.argsort(vm)
     vm, current = vm[order], current[order]
 
@@ -107,15 +110,15 @@ def codes(levels, vm, current):
     low, high, ref = (levels[f"plate_{name}"] - zero for name in ("low", "high", "ref"))
     per_clock = -output(ref)
     result = []
-    for index in range(len(CURRENTS)):
+    for index in range(sum(name.startswith("level_in") for name in levels)):
         vd = levels[f"level_in{index}"] - levels["level_ref"]
         charge = HALF * output(low) + HALF * output(high - vd)
         result.append(charge / per_clock)
     return numpy.array(result), {"V_M low": -low, "V_M high": high, "V_N": ref}
 
 
-def fit_error(values):
-    x = numpy.log(CURRENTS)
+def fit_error(values, currents=CURRENTS):
+    x = numpy.log(currents)
     line = numpy.polyfit(x, values, 1)
     return float(numpy.max(numpy.abs(values - numpy.polyval(line, x))))
 
@@ -132,14 +135,17 @@ def main():
                 for case in cases}
         results = {case: job.result() for case, job in jobs.items()}
 
-    print("| process | temp | codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | fit (LSB) | V_M low, V_M high, V_N (mV) |")
-    print("|---|---|---|---|---|")
+    print("| process | temp | codes at 350 pA, 1.97 nA, 11.1 nA, 62.2 nA, 350 nA | fit (LSB) | range fit (LSB) "
+          "| V_M low, V_M high, V_N (mV) |")
+    print("|---|---|---|---|---|---|")
     table = {}
     for case in cases:
-        values, steps = codes(*results[case])
+        every, steps = codes(*results[case])
+        values, spread = every[:len(CURRENTS)], every[len(CURRENTS):]
         table[case] = values
         step_text = ", ".join(f"{volts * 1e3:.1f}" for volts in steps.values())
-        print(f"| {case[0]} | {case[1]} | {', '.join(f'{v:.1f}' for v in values)} | {fit_error(values):.2f} | {step_text} |")
+        print(f"| {case[0]} | {case[1]} | {', '.join(f'{v:.1f}' for v in values)} | {fit_error(values):.2f} "
+              f"| {fit_error(spread, RANGE):.2f} | {step_text} |")
     print()
     for process in ("tt", "ss", "ff"):
         cold, hot = table[process, 0], table[process, 70]

@@ -1,0 +1,630 @@
+"""model bench: the converter's parameters from block benches at the corner, the real-number
+model over a ramp of input current, and its first codes against the transistor converter's."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+import converter
+
+ROOT = converter.ROOT
+sys.path.insert(0, str(ROOT / "model"))
+
+CLOCK = converter.CLOCK
+I_REF = converter.I_REF
+I_BIAS = converter.I_BIAS
+CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
+NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
+RAMP_LOW, RAMP_HIGH = 350e-12, 350e-9
+RAMP_POINTS = 2000
+SEED = 1
+
+POWERUP = 512
+FRAME = 512
+HALF = 64
+DEINTEGRATE = 256
+PHASES = {"hold": 2, "low": HALF, "high": HALF, "ref": DEINTEGRATE - 1}
+CONTROLS = ["pd_n", "pre", "boost", "az", "az_cmp", "sel_in", "plate_zero", "plate_low", "plate_high",
+            "plate_ref", "clamp"]
+
+# block bench grids
+CURVE_SPAN = 0.35
+CURVE_STEP = 4e-3
+SWING = [-0.45, -0.25, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+VBE_CURRENTS = numpy.logspace(-10.5, -5.5, 76)
+AC_FREQUENCY = 1e6
+SLOPE_FACTORS = [0.7, 1.0, 1.4]
+NUMBER = converter.NUMBER
+
+
+class ModelError(Exception):
+    pass
+
+
+# fixture
+
+def kit_cells(netlist):
+    """The kit's standard cells, from the corner's netlist or else from build/."""
+    text = Path(netlist).read_text().lower() if Path(netlist).exists() else ""
+    if ".subckt sky130_fd_sc_hd__" in text:
+        return []
+    kit = ROOT / "build/kit_cells.spice"
+    if not kit.exists():
+        raise ModelError(f"{kit} is missing; run make build")
+    return [f".include {kit}"]
+
+
+def cells(setting, vdd, controls, currents, vo1_ohms, vm_ohms, shifted=False):
+    """Core, bias and integrator, every control pin held through 1 kOhm, vo1 and vm tied to
+    sources through resistors that a deck may alter, and the bench's current sources.
+
+    With shifted, each control comes from a vddd source through 1 kOhm, a kit buffer and the
+    level shifter, as in spice/logmap.spice, so that the plate switches overlap as they do there.
+    """
+    lines = [*converter.header_lines(setting["header"]), f".include {setting['netlist']}", f"Vdda vdda 0 {vdd:g}"]
+    if shifted:
+        lines += kit_cells(setting["netlist"]) + [f"Vddd vddd 0 {setting['vddd']:g}"]
+    for name in CONTROLS:
+        level = controls.get(name, 0)
+        source = level if isinstance(level, str) else f"{level:g}"
+        if shifted:
+            lines += [f"V{name} {name}_source 0 {source}", f"R{name} {name}_source {name}_logic 1k",
+                      f"X{name}_buffer {name}_logic 0 0 vddd vddd {name}_buffered sky130_fd_sc_hd__buf_1",
+                      f"X{name}_shift {name}_buffered vddd vdda 0 {name} level_shift"]
+        else:
+            lines += [f"V{name} {name}_source 0 {source}", f"R{name} {name}_source {name} 1k"]
+    for name in ("iin", "iref", "ibias"):
+        lines += [f"I{name} 0 {name} {currents[name]}", f"R{name}_shunt {name} 0 1T", f"C{name}_shunt {name} 0 1p"]
+    lines += [f"Rvo1 vo1_source vo1 {vo1_ohms:g}", f"Rvm vm_source vm {vm_ohms:g}"]
+    lines += ["Xcore iin iref ibias pbias ipre lad_low lad_zero lad_ref lad_high plate vo1 vm cin ota cmp_n",
+              "+ az az_cmp sel_in pre plate_low plate_zero plate_ref plate_high clamp pd_n vdda 0 logmap_core",
+              "Xbias ibias pbias ipre pre pd_n boost lad_low lad_zero lad_ref lad_high vdda 0 bias",
+              "Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high 0 integrator"]
+    return lines
+
+
+def run(folder, text):
+    """One deck in a folder of its own, single-threaded; its log, refused on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "run.log", "w") as log_file:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+    log = (folder / "run.log").read_text()
+    if done.returncode or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
+        raise ModelError(f"ngspice failed in {folder}: see run.log")
+    return log
+
+
+def echoed(log, prefix):
+    """Values echoed as 'prefix name value'."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^{prefix} (\S+) ({NUMBER})\s*$", log):
+        if name in found:
+            raise ModelError(f"{prefix} {name} was printed twice")
+        found[name] = float(value)
+    return found
+
+
+def require(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{what}: {', '.join(missing)} missing from the log")
+    return [values[name] for name in names]
+
+
+# DC and AC bench
+
+def static_deck(setting):
+    """Diode curve, ladder and plate levels, the auto-zero level, the transconductor's curve
+    against its input and vo1, and the node capacitances."""
+    vdd = setting["vdd"]
+    on = {"pd_n": vdd, "az": vdd, "az_cmp": vdd, "plate_zero": vdd}
+    currents = {"iin": f"dc {I_REF:g} ac 1", "iref": f"dc {I_REF:g} ac 1", "ibias": f"{I_BIAS:g}"}
+    lines = ["* model parameters: static levels, curves and capacitances"]
+    lines += cells(setting, vdd, on, currents, vo1_ohms=1e-3, vm_ohms=1e15)
+    lines += ["Vvo1 vo1_source 0 0.6", "Vvm vm_source 0 0.6"]
+
+    # the integrator's capacitors alone, vm and cin floating
+    lines += ["Xalone alone_vo1 alone_vm alone_cin 0 0 0 0 0 0 integrator",
+              "Ialone_vo1 0 alone_vo1 dc 0 ac 1", "Ialone_vm 0 alone_vm dc 0 ac 1",
+              "Ralone_vo1 alone_vo1 0 1T", "Ralone_vm alone_vm 0 1T", "Ralone_cin alone_cin 0 1T"]
+
+    omega = 2 * math.pi * AC_FREQUENCY
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+
+    # auto-zero level, vm on vo1 through the closed az switch
+    lines += [f"dc vvo1 0.15 {vdd - 0.25:.3f} 1m", "meas dc vaz when i(vvo1)=0", "set vaz = $&vaz", "echo level vaz $vaz",
+              "alter vvo1 dc = $vaz", "op", "echo level vref $&v(iref)", "echo level vm_az $&v(vm)"]
+
+    # plate levels, one switch at a time
+    for plate in ("zero", "low", "high", "ref"):
+        lines += [f"alter vplate_{other} dc = {vdd if other == plate else 0:g}" for other in ("zero", "low", "high", "ref")]
+        lines += ["op", f"echo level plate_{plate} $&v(plate)", f"echo level lad_{plate} $&v(lad_{plate})"]
+    lines += [f"alter vplate_{other} dc = {vdd if other == 'zero' else 0:g}" for other in ("low", "high", "ref")]
+
+    # input diode against its current
+    for index, amps in enumerate(VBE_CURRENTS):
+        lines += [f"alter iiin dc = {amps:.6e}", "op", f"echo vbe {index} $&v(iin)"]
+    lines += [f"alter iiin dc = {I_REF:g}"]
+
+    # node capacitances, vp on iref and then on iin
+    for select in (0, vdd):
+        lines += [f"alter vsel_in dc = {select:g}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+        tag = "ref" if select == 0 else "in"
+        for node in ("iin", "iref"):
+            lines += [f"let c = imag(1/v({node}))/{omega:.8g}", f"echo capacitance {node}_vp_{tag} $&c"]
+    lines += ["alter vsel_in dc = 0"]
+    lines += [f"let c = imag(1/v(alone_vo1))/{omega:.8g}", "echo capacitance integrate $&c",
+              f"let c = imag(1/v(alone_vm))/{omega:.8g}", "echo capacitance autozero $&c"]
+
+    # transconductor curve, az open, vm and vo1 on their sources
+    lines += ["alter vaz dc = 0", "alter rvm = 1e-3"]
+    for index, swing in enumerate(SWING):
+        lines += [f"let level = $vaz+({swing:g})", "alter vvo1 dc = $&level",
+                  f"let low = $vaz - {CURVE_SPAN}", f"let high = $vaz + {CURVE_SPAN + CURVE_STEP / 2}",
+                  f"dc vvm $&low $&high {CURVE_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_static(folder, log):
+    levels = echoed(log, "level")
+    names = ["vaz", "vref", "vm_az"] + [f"{kind}_{plate}" for kind in ("plate", "lad") for plate in ("zero", "low", "high", "ref")]
+    require(levels, names, "static bench")
+    vbe = echoed(log, "vbe")
+    volts = numpy.array(require(vbe, [str(index) for index in range(len(VBE_CURRENTS))], "diode sweep"))
+    if numpy.any(numpy.diff(volts) <= 0):
+        raise ModelError("the diode's voltage does not rise with its current")
+    capacitance = echoed(log, "capacitance")
+    require(capacitance, ["iin_vp_ref", "iref_vp_ref", "iin_vp_in", "iref_vp_in", "integrate", "autozero"], "ac")
+
+    curve = []
+    for index, swing in enumerate(SWING):
+        data = numpy.loadtxt(Path(folder) / f"curve_{index}.txt", skiprows=1)
+        if data.ndim != 2 or data.shape[1] != 4:
+            raise ModelError(f"curve {index}: unexpected columns")
+        vm, vo1, current = data[:, 1], data[:, 2], data[:, 3]
+        if abs(numpy.mean(vo1) - levels["vaz"] - swing) > 1e-4:
+            raise ModelError(f"curve {index}: vo1 not at its level")
+        # vo1's source takes what the transconductor drives into vo1
+        curve.append((vm - levels["vaz"], current))
+    return levels, volts, capacitance, curve
+
+
+# sequencer timing for the transient block benches
+
+def run_start():
+    """Clock edge at which the sequencer leaves reset, two clocks after enable as its synchroniser has it."""
+    return (math.floor(converter.ENABLE_AT / CLOCK) + 2) * CLOCK
+
+
+def frame_step(frame, step):
+    """Start of a step of a frame; frame -1 is the power-up."""
+    return run_start() + (POWERUP + frame * FRAME + step) * CLOCK
+
+
+def schedule(frames, vdd):
+    """Switch controls of the sequencer with no trip: power-up, then frames that de-integrate
+    for the whole window."""
+    on = {name: [] for name in CONTROLS}
+
+    def level(name, start, stop):
+        on[name].append((start, stop))
+
+    level("pd_n", run_start(), frame_step(frames, 0))
+    level("pre", run_start(), frame_step(-1, 64))
+    level("boost", run_start(), frame_step(-1, 128))
+    level("az", 0, frame_step(-1, 510))
+    level("az_cmp", 0, frame_step(0, 0))
+    for frame in range(frames):
+        level("plate_low", frame_step(frame, 0), frame_step(frame, HALF))
+        level("plate_high", frame_step(frame, HALF), frame_step(frame, 2 * HALF))
+        level("sel_in", frame_step(frame, HALF), frame_step(frame, 2 * HALF))
+        level("plate_ref", frame_step(frame, 2 * HALF), frame_step(frame, 2 * HALF + DEINTEGRATE))
+        level("az", frame_step(frame, 384), frame_step(frame, 510))
+        level("az_cmp", frame_step(frame, 384), frame_step(frame + 1, 0))
+    zero = [(0, frame_step(0, 0))]
+    for frame in range(frames):
+        zero += [(frame_step(frame, 2 * HALF + DEINTEGRATE), frame_step(frame + 1, 0))]
+    on["plate_zero"] = zero
+
+    waves = {}
+    for name, spans in on.items():
+        points = [(0.0, 0.0)]
+        for start, stop in spans:
+            start = max(start + 2e-9, 0.0) if start > 0 else 0.0
+            if start == 0.0:
+                points = [(0.0, vdd)]
+            else:
+                points += [(start, 0.0), (start + 5e-9, vdd)]
+            points += [(stop + 2e-9, vdd), (stop + 7e-9, 0.0)]
+        waves[name] = "pwl(" + " ".join(f"{time:.9g} {volts:g}" for time, volts in points) + ")"
+    return waves
+
+
+# plate and input steps as they reach the transconductor
+
+STEP_FRAMES = 2
+
+
+def steps_deck(setting, vaz, current):
+    """The sequencer's switch controls with vo1 held at its auto-zero level: vm, vp, the two diode
+    nodes and the current that the transconductor drives into vo1, over power-up and two frames."""
+    vdd = setting["vdd"]
+    on = converter.ENABLE_AT + 5e-9
+    currents = {name: f"pwl(0 0 {converter.ENABLE_AT:g} 0 {on:.9g} {amps:g})"
+                for name, amps in (("iin", current), ("iref", I_REF), ("ibias", I_BIAS))}
+    lines = ["* model parameters: plate and input steps"]
+    lines += cells(setting, vdd, schedule(STEP_FRAMES, setting["vddd"]), currents, vo1_ohms=1e-3, vm_ohms=1e15,
+                   shifted=True)
+    vp = "xcore." + converter.core_net(setting["netlist"], "xcore.vp").split(".", 1)[1]
+    stop = frame_step(STEP_FRAMES, 0)
+    lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", "Vvm vm_source 0 0", ".control",
+              f"save v(vm) v({vp}) v(iref) v(iin) i(vvo1)", f"tran 0.1u {stop:.9g}", f"linearize v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata steps.txt v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_deck(setting, vaz, slopes):
+    """vo1 driven through a conversion's shape, one frame a slope: up for the integration and
+    down through its auto-zero level for the de-integration."""
+    vdd, vddd = setting["vdd"], setting["vddd"]
+    currents = {"iin": f"{I_REF:g}", "iref": f"{I_REF:g}", "ibias": f"{I_BIAS:g}"}
+    controls = schedule(len(slopes), vddd)
+    controls["plate_low"] = controls["plate_high"] = controls["plate_ref"] = controls["sel_in"] = 0
+    controls["plate_zero"] = vddd
+    lines = ["* model parameters: comparator trip"]
+    lines += cells(setting, vdd, controls, currents, vo1_ohms=1e-3, vm_ohms=1e15, shifted=True)
+    points = [(0.0, vaz)]
+    for frame, slope in enumerate(slopes):
+        start, peak = frame_step(frame, 0), frame_step(frame, 2 * HALF)
+        end = frame_step(frame, 2 * HALF + DEINTEGRATE)
+        top = vaz + slope * 2 * HALF * CLOCK
+        points += [(start, vaz), (peak, top), (end, top - slope * (end - peak)), (end + 2e-6, vaz)]
+    wave = " ".join(f"{time:.9g} {volts:.6f}" for time, volts in points)
+    lines += [f"Vvo1 vo1_source 0 pwl({wave})", "Vvm vm_source 0 0", ".control", "save v(cmp_n) v(vo1)",
+              f"tran 0.2u {frame_step(len(slopes), 0):.9g}"]
+    for frame in range(len(slopes)):
+        lines.append(f"meas tran trip_{frame} when v(cmp_n)={vddd / 2:g} fall=1 from={frame_step(frame, 2 * HALF):.9g}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_means(time, values, start, count):
+    """Mean of a uniformly sampled waveform over each of count clocks from start."""
+    means = []
+    for clock in range(count):
+        begin, end = start + clock * CLOCK, start + (clock + 1) * CLOCK
+        inside = (time >= begin - 1e-12) & (time <= end + 1e-12)
+        if inside.sum() < 10:
+            raise ModelError(f"the step bench's waveform has too few points at {begin:g} s")
+        means.append(float(numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+    return means
+
+
+def read_steps(folder):
+    data = numpy.loadtxt(Path(folder) / "steps.txt", skiprows=1)
+    if data.shape[1] != 6 or data[-1, 0] < frame_step(STEP_FRAMES, 0) - 2 * CLOCK:
+        raise ModelError(f"{folder}: the step waveform is incomplete")
+    return {"time": data[:, 0], "vm": data[:, 1], "vp": data[:, 2], "iref": data[:, 3], "iin": data[:, 4],
+            "current": data[:, 5]}
+
+
+def delivered(wave):
+    """Per clock, the transconductor's input vp - vm against its level in the auto-zero before,
+    for the hold, the two halves and de-integration of the first and of the next frame."""
+    tables = {}
+    for frame, name in ((0, "first"), (1, "steady")):
+        start = frame_step(frame - 1, 509)
+        ref = clock_means(wave["time"], wave["vp"], start, 1)[0]
+        vm = clock_means(wave["time"], wave["vm"], start, 1)[0]
+        signal = (wave["vp"] - ref) - (wave["vm"] - vm)
+        tables[f"hold_{name}"] = clock_means(wave["time"], signal, frame_step(frame - 1, 510), PHASES["hold"])
+        tables[f"low_{name}"] = clock_means(wave["time"], signal, frame_step(frame, 0), PHASES["low"])
+        tables[f"high_{name}"] = clock_means(wave["time"], signal, frame_step(frame, HALF), PHASES["high"])
+        tables[f"ref_{name}"] = clock_means(wave["time"], signal, frame_step(frame, 2 * HALF), PHASES["ref"])
+    return tables
+
+
+def lag(wave, tables, curve_at):
+    """Time constant of the transconductor's output current, from the charge that it lags
+    behind its DC curve over the first clocks of each phase of the first frame."""
+    excess, steps = [], []
+    before = 0.0
+    for phase, start in (("low", 0), ("high", HALF), ("ref", 2 * HALF)):
+        measured = clock_means(wave["time"], wave["current"], frame_step(0, start), 3)
+        expected = [curve_at(value) for value in tables[f"{phase}_first"][:3]]
+        excess.append(sum(measured) - sum(expected))
+        steps.append(expected[2] - before)
+        before = curve_at(tables[f"{phase}_first"][-1])
+    excess, steps = numpy.array(excess), numpy.array(steps)
+    tau = -float(numpy.dot(excess, steps) / numpy.dot(steps, steps)) * CLOCK
+    if -1e-9 < tau < 0:
+        tau = 0.0
+    if not 0 <= tau < CLOCK:
+        raise ModelError(f"the transconductor's lag comes out at {tau:g} s")
+    return tau
+
+
+def comparator_delays(log, slopes):
+    values = converter.measures(log)
+    delays = []
+    for frame in range(len(slopes)):
+        crossing = frame_step(frame, 2 * HALF) + 2 * HALF * CLOCK
+        delay = converter.value(values, f"trip_{frame}") - crossing
+        if not 0 < delay < 20 * CLOCK:
+            raise ModelError(f"the comparator trips {delay:g} s after vo1 crosses its level")
+        delays.append(delay)
+    return delays
+
+
+def parameters(static, tables, tau, slopes, delays, temp):
+    """The model's parameter file as lines, and the figures printed for it."""
+    levels, vbe, capacitance, curve = static
+    u = -curve[0][0][::-1]
+    step = float(numpy.mean(numpy.diff(u)))
+    if numpy.max(numpy.abs(numpy.diff(u) - step)) > 1e-3 * step:
+        raise ModelError("the transconductor sweep is not on a uniform grid")
+    currents = numpy.concatenate([row[1][::-1] for row in curve])
+    ln_currents = numpy.log(VBE_CURRENTS)
+    c_vp = capacitance["iin_vp_in"] - capacitance["iin_vp_ref"]
+    kelvin = temp + 273.15
+    scalars = {
+        "vaz": levels["vaz"],
+        "c_integrate": capacitance["integrate"],
+        "c_az": capacitance["autozero"],
+        "c_vp": c_vp,
+        "c_in_node": capacitance["iin_vp_ref"],
+        "c_ref_node": capacitance["iref_vp_in"],
+        "tau_gm": tau,
+        # kT/C of the charge held on C_az when az opens
+        "noise_rms": math.sqrt(1.380649e-23 * kelvin / capacitance["autozero"]),
+        "vbe_ln_start": float(ln_currents[0]),
+        "vbe_ln_step": float(ln_currents[1] - ln_currents[0]),
+        "u_start": float(u[0]),
+        "u_step": step,
+    }
+    if min(scalars[name] for name in ("c_integrate", "c_az", "c_in_node", "c_ref_node")) <= 0 or c_vp < 0:
+        raise ModelError("a measured capacitance is not positive")
+    arrays = {"vbe": vbe, "swing": SWING, "curve": currents, "delay_slope": slopes,
+              "delay_time": delays, **tables}
+    lines = [f"{name} {value:.9g}" for name, value in scalars.items()]
+    lines += [f"{name} {len(values)} " + " ".join(f"{value:.9g}" for value in values) for name, values in arrays.items()]
+    zero = levels["plate_zero"]
+    printed = {
+        "vaz_v": levels["vaz"],
+        "vm_low_dc_mv": (zero - levels["plate_low"]) * 1e3,
+        "vm_high_dc_mv": (levels["plate_high"] - zero) * 1e3,
+        "vn_dc_mv": (levels["plate_ref"] - zero) * 1e3,
+        "vm_low_delivered_mv": numpy.mean(tables["low_steady"]) * 1e3,
+        "vm_high_delivered_mv": -numpy.mean(tables["high_steady"]) * 1e3,
+        "vn_delivered_mv": -numpy.mean(tables["ref_steady"]) * 1e3,
+        "ideality_250p": float(numpy.interp(math.log(I_REF), ln_currents[:-1], numpy.diff(vbe) / numpy.diff(ln_currents)))
+        / (8.617333e-5 * kelvin),
+        "c_integrate_pf": capacitance["integrate"] * 1e12,
+        "c_az_pf": capacitance["autozero"] * 1e12,
+        "c_vp_ff": c_vp * 1e15,
+        "tau_gm_us": tau * 1e6,
+        "noise_uv": scalars["noise_rms"] * 1e6,
+        **{f"trip_delay_us_{index}": delay * 1e6 for index, delay in enumerate(delays)},
+        **{f"trip_slope_mv_per_us_{index}": slope * 1e-3 for index, slope in enumerate(slopes)},
+    }
+    return lines, printed
+
+
+# the model in Icarus
+
+TESTBENCH = """`timescale 1ns/1ps
+
+module model_bench;
+  real vdda = {vdd}, vddd = {vddd}, vss = 0.0;
+  real iin = {i_ref}, iref = {i_ref}, ibias = {i_bias};
+  logic clk, en;
+  logic [7:0] code;
+  logic valid, over;
+
+  logmap_model dut (.vdda, .vddd, .vss, .iin, .iref, .ibias, .clk, .en, .code, .valid, .over);
+
+  initial begin
+    clk = 0;
+    forever begin
+      clk = 1;
+      #({clock_ns} / 2);
+      clk = 0;
+      #({clock_ns} / 2);
+    end
+  end
+
+  string currents_file, record_file, direction;
+  int currents, record, status;
+  real amps;
+
+  function automatic bit next_current();
+    return $fscanf(currents, "%s %f", direction, amps) == 2;
+  endfunction
+
+  initial begin
+    en = 0;
+    if (!$value$plusargs("currents=%s", currents_file) || !$value$plusargs("record=%s", record_file))
+      $fatal(1, "model_bench: +currents=FILE and +record=FILE are needed");
+    currents = $fopen(currents_file, "r");
+    record = $fopen(record_file, "w");
+    if (currents == 0 || record == 0)
+      $fatal(1, "model_bench: cannot open the current list or the record");
+
+    if ($test$plusargs("first")) begin
+      // one enable a current, each read at the converter bench's time after its enable
+      int trial = 0;
+      while (next_current()) begin
+        en = 0;
+        iin = amps;
+        #({trial_ns} * trial + {enable_ns} - $realtime);
+        en = 1;
+        #({first_read_ns} - {enable_ns});
+        if (valid !== 1'b1)
+          $fatal(1, "model_bench: valid is low at the first read");
+        $fdisplay(record, "%s %.9e %0d %0d", direction, amps, code, over);
+        trial++;
+      end
+      $fclose(record);
+      $finish;
+    end
+
+    // the converter runs on, the current steps once a frame after the code loads
+    if (!next_current())
+      $fatal(1, "model_bench: the current list is empty");
+    iin = amps;
+    #({enable_ns}) en = 1;
+    forever begin
+      // the code loads at the clock edge that ends the count window
+      @(posedge dut.sequencer.count_end);
+      @(posedge clk);
+      @(negedge clk);
+      $fdisplay(record, "%s %.9e %0d", direction, amps, code);
+      if (!next_current()) begin
+        $fclose(record);
+        $finish;
+      end
+      iin = amps;
+    end
+  end
+endmodule
+"""
+
+TRIAL_CLOCKS = 1000
+
+
+def testbench(setting):
+    return TESTBENCH.format(vdd=setting["vdd"], vddd=setting["vddd"], i_ref=f"{I_REF:g}", i_bias=f"{I_BIAS:g}",
+                            clock_ns=f"{CLOCK * 1e9:g}", enable_ns=f"{converter.ENABLE_AT * 1e9:g}",
+                            first_read_ns=f"{converter.FIRST_READ * 1e9:g}", trial_ns=f"{TRIAL_CLOCKS * CLOCK * 1e9:g}")
+
+
+def compile_model(folder, setting):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_bench.sv").write_text(testbench(setting))
+    command = ["iverilog", "-g2012", "-o", str(folder / "model.vvp"), str(ROOT / "model/logmap_model.sv"),
+               str(ROOT / "rtl/logmap_sequencer.sv"), str(folder / "model_bench.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise ModelError(f"iverilog failed: {done.stderr.strip()}")
+    return folder / "model.vvp"
+
+
+def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED):
+    """Run the model over a list of (direction, amps); the record's lines come back split."""
+    record = Path(record)
+    listing = record.with_suffix(".currents")
+    listing.write_text("".join(f"{direction} {amps:.9e}\n" for direction, amps in currents))
+    command = ["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+seed={seed}",
+               f"+currents={listing}", f"+record={record}"] + (["+first"] if first else [])
+    done = subprocess.run(command, capture_output=True, text=True)
+    (record.with_suffix(".log")).write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?mi)^(fatal|error)|\$fatal", done.stdout + done.stderr):
+        raise ModelError(f"the model stopped: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    lines = [line.split() for line in record.read_text().splitlines() if line.strip()]
+    if len(lines) != len(currents):
+        raise ModelError(f"the model gave {len(lines)} codes for {len(currents)} currents")
+    return lines
+
+
+def ramp(points=RAMP_POINTS):
+    """Up and then down, uniform in ln(current), both ends included."""
+    levels = numpy.exp(numpy.linspace(math.log(RAMP_LOW), math.log(RAMP_HIGH), points))
+    return [("up", float(amps)) for amps in levels] + [("down", float(amps)) for amps in levels[::-1]]
+
+
+def workers():
+    """Simulations side by side: one a core, within the cores this process may use."""
+    return max(1, min(converter.workers(), len(os.sched_getaffinity(0))))
+
+
+def block_benches(setting, pool, static_job):
+    folder = setting["folder"]
+    static = read_static(folder / "static", static_job.result())
+    levels, _, capacitance, curve = static
+    vaz = levels["vaz"]
+    u_rows = -curve[SWING.index(0.0)][0][::-1], curve[SWING.index(0.0)][1][::-1]
+
+    def curve_at(value):
+        return float(numpy.interp(value, *u_rows))
+
+    slope = -curve_at(levels["plate_zero"] - levels["plate_ref"]) / capacitance["integrate"]
+    if slope <= 0:
+        raise ModelError("the transconductor does not de-integrate at -V_N")
+    slopes = [slope * factor for factor in SLOPE_FACTORS]
+    steps = pool.submit(run, folder / "steps", steps_deck(setting, vaz, I_REF))
+    trips = pool.submit(run, folder / "comparator", comparator_deck(setting, vaz, slopes))
+    steps.result()
+    wave = read_steps(folder / "steps")
+    tables = delivered(wave)
+    tau = lag(wave, tables, curve_at)
+    delays = comparator_delays(trips.result(), slopes)
+    return parameters(static, tables, tau, slopes, delays, setting["temp"])
+
+
+def transistor_code(setting, name, current):
+    code, over, _ = converter.first_code(setting, setting["folder"] / f"transistor_{name}", current)
+    return code
+
+
+def main():
+    from linearity import analyse
+
+    setting = converter.corner()
+    folder = setting["folder"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        static = pool.submit(run, folder / "static", static_deck(setting))
+        transistors = [pool.submit(transistor_code, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
+        lines, printed = block_benches(setting, pool, static)
+
+        parameter_file = folder / "model_parameters.txt"
+        parameter_file.write_text(
+            f"# written by benches/model.py through `signoff sim signoff/logmap.toml model --corner {corner}`"
+            f" ({os.environ.get('SIGNOFF_PROCESS', '?')}, {setting['vdd']:g} V, {setting['temp']:g} C)\n"
+            + "\n".join(lines) + "\n")
+        vvp = compile_model(folder / "icarus", setting)
+
+        record = simulate(vvp, parameter_file, ramp(), folder / "icarus/ramp.txt")
+        record_file = folder / "model_record.txt"
+        record_file.write_text(f"# model codes over the ramp, {corner}, seed {SEED}\n"
+                               + "".join(f"{direction} {amps} {code}\n" for direction, amps, code in record))
+        figures = analyse(record_file)
+
+        firsts = simulate(vvp, parameter_file, [("first", amps) for amps in CURRENTS], folder / "icarus/first.txt",
+                          first=True)
+        model_codes = [int(line[2]) for line in firsts]
+        transistor_codes = [job.result() for job in transistors]
+
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    for name, code in zip(NAMES, model_codes):
+        print(f"model_code_{name} = {code}")
+    for name, code in zip(NAMES, transistor_codes):
+        print(f"transistor_code_{name} = {code}")
+    print(f"inl_lsb = {figures['inl_lsb']:.4f}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
+    print(f"missing_codes = {figures['missing_codes']}")
+    print(f"hysteresis_lsb = {figures['hysteresis_lsb']:.4f}")
+    print(f"ramp_conversions = {figures['conversions']}")
+    print(f"agreement_lsb = {max(abs(a - b) for a, b in zip(model_codes, transistor_codes))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, converter.RunError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
