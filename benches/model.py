@@ -95,7 +95,7 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "deck.sp").write_text(text)
-    with open(folder / "run.log", "w") as log_file:
+    with converter.Slot(), open(folder / "run.log", "w") as log_file:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text()
     if done.returncode or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
