@@ -95,7 +95,7 @@ What the model leaves out
 Results
 -------
 
-``signoff sim signoff/logmap.toml model --corner CORNER`` on the drawn cells, 2026-12-23, on the working tree before commit:
+``signoff sim signoff/logmap.toml model --corner CORNER`` on the drawn cells, 2026-12-23, before commit 2ad66a4; the CI run of 2ad66a4 printed the same figures:
 
 ========== ========= ========= ======= ========= ======================== ========================
 Corner     INL (LSB) DNL (LSB) Missing Agreement Model codes at 350 pA,   Transistor codes

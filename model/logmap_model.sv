@@ -81,6 +81,9 @@ module logmap_model (
         if (seen[index] == name)
           fail({"parameter ", name, " is given twice"});
       seen.push_back(name);
+
+      // names are matched by if and not by case, because Icarus 13 matches every
+      // string to the first item of a case on a string
       if (name == "vbe") begin
         read_table(fd, name);
         vbe = new[values.size()](values);

@@ -75,6 +75,9 @@ def inl_dnl(run, out):
         result = linearity.analyse(record_of(run / "spec/model" / corner))
         top.plot(list(result["inl"]), list(result["inl"].values()), color=colour, linewidth=0.8, label=label)
         bottom.plot(list(result["dnl"]), list(result["dnl"].values()), color=colour, linewidth=0.8, label=label)
+    for axis, limit in ((top, 4.0), (bottom, 0.5)):
+        for level in (-limit, limit):
+            axis.axhline(level, color="black", linestyle="--", linewidth=0.6)
     top.set_ylabel("INL (LSB)")
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
