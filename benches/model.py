@@ -544,11 +544,6 @@ def ramp(points=RAMP_POINTS):
     return [("up", float(amps)) for amps in levels] + [("down", float(amps)) for amps in levels[::-1]]
 
 
-def workers():
-    """Simulations side by side: one a core, within the cores this process may use."""
-    return max(1, min(converter.workers(), len(os.sched_getaffinity(0))))
-
-
 def block_benches(setting, pool, static_job):
     folder = setting["folder"]
     static = read_static(folder / "static", static_job.result())
@@ -585,7 +580,7 @@ def main():
     folder = setting["folder"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
+    with ThreadPoolExecutor(max_workers=converter.workers()) as pool:
         static = pool.submit(run, folder / "static", static_deck(setting))
         transistors = [pool.submit(transistor_code, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
         lines, printed = block_benches(setting, pool, static)
