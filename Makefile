@@ -2,9 +2,10 @@ KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbu
 RTL = rtl/logmap_cosim.sv rtl/logmap_sequencer.sv
 PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_HOME ?= /opt/orfs/flow
+comma := ,
 export PYTHON_EXE FLOW_HOME
 
-.PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 plots datasheet clean
+.PHONY: all build layout convert test unit sequencer signoff dc-check crossings offset-200 sweep plots datasheet clean
 
 all: convert
 
@@ -43,6 +44,15 @@ crossings: build
 offset-200: build layout
 	-signoff sim signoff/logmap.toml offset --corner slow_cold,fast_hot --samples 200 --out build/offset-200 | tee build/offset-200.txt
 
+# once, outside CI: the transistor sweep and the model bench at the same corners, then the record
+SWEEP_CORNERS = typical slow_cold
+sweep: build layout
+	signoff sim signoff/logmap.toml sweep --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --out build/sweep | tee build/sweep.txt
+	signoff sim signoff/logmap.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --out build/sweep-model | tee build/sweep-model.txt
+	python3 scripts/sweep.py --record build/sweep \
+	  $(foreach corner,$(SWEEP_CORNERS),--model $(corner)=build/sweep-model/spec/model/$(corner)/model_sweep.txt) > build/sweep.rst
+	cat build/sweep.rst
+
 # from the sign-off run that make test leaves in build/signoff; RUN names it
 plots:
 	python3 scripts/plots.py build/signoff
@@ -57,9 +67,14 @@ unit:
 sequencer: build
 	bash tests/sequencer/run.sh
 
+# the two configurations side by side: the drawn core's into a file, printed after the converter's
 signoff: build layout
-	signoff run signoff/logmap_core.toml
-	signoff run signoff/logmap.toml
+	@mkdir -p build
+	signoff run signoff/logmap_core.toml > build/signoff_core.txt 2>&1 & core=$$!; \
+	signoff run signoff/logmap.toml; converter=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/signoff_core.txt; \
+	test $$converter -eq 0 -a $$drawn -eq 0
 
 test: build unit sequencer signoff
 	@echo "pending rows (signoff/pending):"

@@ -9,24 +9,30 @@ import figures
 
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
 NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
-FIRST_READ = converter.FIRST_READ
-SECOND_READ = FIRST_READ + converter.FRAME_CLOCKS * converter.CLOCK
-STEP_AT = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + 3) * converter.CLOCK
-READS = [("first", FIRST_READ), ("second", SECOND_READ)]
+READS = [("first", converter.read_time(1)), ("second", converter.read_time(2))]
+STEP_AT = converter.step_time(1)
 
 # second frame's current after a first frame at another
 RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
 
+# the tail has the least headroom while vp is on the input diode at full scale
+TAIL_FROM, TAIL_TO = (converter.edge(clocks) for clocks in converter.phase("high", 1))
 
-# tail headroom where it is least, in the second half of the first full-scale integration
-HALF_START = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS - 385 - 64) * converter.CLOCK
-HALF_END = HALF_START + 64 * converter.CLOCK
+
+def thermal_voltage(celsius):
+    if celsius <= -273.15:
+        raise ValueError(f"{celsius} C is below absolute zero")
+    return converter.BOLTZMANN_OVER_Q * (celsius + 273.15)
+
+
+def tail_in_ut(volts, celsius):
+    return volts / thermal_voltage(celsius)
 
 
 def tail_measures(setting):
     tail = "xdut." + converter.core_net(setting["netlist"], "xcore.xwlr.tail")
     return [f"let tail_vsd = v(vdda) - v({tail})",
-            f"meas tran tail_vsd_min min tail_vsd from={HALF_START:.9g} to={HALF_END:.9g}"], ["v(vdda)", f"v({tail})"]
+            f"meas tran tail_vsd_min min tail_vsd from={TAIL_FROM:.9g} to={TAIL_TO:.9g}"], ["v(vdda)", f"v({tail})"]
 
 
 def two_codes(setting, name, current):
@@ -71,6 +77,8 @@ def main():
     print(f"recovery_lsb = {figures.worst_distance(recovery_pairs)}")
     tail = converter.value(results[NAMES.index("350n")][2], "tail_vsd_min")
     print(f"tail_vsd_min_mv = {tail * 1e3:.1f}")
+    print(f"tail_vsd_ut = {tail_in_ut(tail, setting['temp']):.3f}")
+    print(f"transient_cpu_min = {converter.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

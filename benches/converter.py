@@ -5,22 +5,71 @@ is a deck of its own in a folder of its own.
 """
 
 import fcntl
+import math
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 6.25e-6
 ENABLE_AT = 20e-6
-FIRST_CODE_CLOCKS = 899
-FRAME_CLOCKS = 512
 CODE_BITS = 8
-FIRST_READ = ENABLE_AT + (FIRST_CODE_CLOCKS + 6) * CLOCK
 I_REF = 250e-12
 I_BIAS = 10e-9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+# frame of rtl/logmap_sequencer.sv, in rising clock edges counted from enable
+SYNC_CLOCKS = 2
+POWERUP_CLOCKS = 512
+FRAME_CLOCKS = 512
+PHASES = (("low", 64), ("high", 64), ("deintegrate", 256), ("autozero", 128))
+LOAD_CLOCKS = 1
+READ_CLOCKS = 6
+STEP_CLOCKS = 3
+
+
+def frame_start(frame=1):
+    """Edge that starts a frame; frame 1 follows the power-up."""
+    if frame < 1:
+        raise ValueError(f"frame {frame} does not exist; the first is 1")
+    return SYNC_CLOCKS + POWERUP_CLOCKS + (frame - 1) * FRAME_CLOCKS
+
+
+def phase(name, frame=1):
+    """First edge of a phase and the edge that ends it."""
+    start = frame_start(frame)
+    for label, clocks in PHASES:
+        if label == name:
+            return start, start + clocks
+        start += clocks
+    raise ValueError(f"the frame has no phase {name}")
+
+
+def code_clock(frame=1):
+    """Edge that loads the code of a frame into code[7:0], one clock into its auto-zero."""
+    return phase("autozero", frame)[0] + LOAD_CLOCKS
+
+
+def edge(clocks):
+    """Time of a rising clock edge counted from enable; edge 1 is the first after en rises."""
+    return (math.floor(ENABLE_AT / CLOCK + 1e-9) + clocks) * CLOCK
+
+
+def read_time(frame=1):
+    return edge(code_clock(frame) + READ_CLOCKS)
+
+
+def step_time(frame=1):
+    """Time to change an input after a frame's code has loaded; the next frame sees only the new value."""
+    return edge(code_clock(frame) + STEP_CLOCKS)
+
+
+FIRST_CODE_CLOCKS = code_clock(1)
+FIRST_READ = read_time(1)
 
 
 class RunError(Exception):
@@ -90,17 +139,23 @@ def top_level(netlist):
     return text.replace(".include ../build/kit_cells.spice", f".include {kit}")
 
 
-def stimulus(vdd, vddd, currents, steps=()):
+def stepped(start, steps):
+    """PWL points of a bench current that turns on at the enable edge and then takes each (time, amps) of steps."""
+    points = [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 5e-9, start)]
+    for time, amps in steps:
+        if time <= points[-1][0]:
+            raise ValueError(f"a current step at {time:g} s is not after the one before")
+        points += [(time, points[-1][1]), (time + 5e-9, amps)]
+    return " ".join(f"{time:.9g} {amps:.6g}" for time, amps in points)
+
+
+def stimulus(vdd, vddd, currents, steps=(), bias_steps=()):
     """Supplies, clock, enable and the three bench currents.
 
     Every current source has 1 TOhm and 1 pF beside it and turns on at the enable
-    edge. steps holds (time, amps) changes of the input current after that.
+    edge. steps and bias_steps hold (time, amps) changes of the input and bias
+    currents after that.
     """
-    on = ENABLE_AT + 5e-9
-    iin = [(0, 0), (ENABLE_AT, 0), (on, currents["iin"])]
-    for time, amps in steps:
-        iin += [(time, iin[-1][1]), (time + 5e-9, amps)]
-    pwl = " ".join(f"{time:.9g} {amps:.6g}" for time, amps in iin)
     lines = [
         f"Vdda vdda 0 {vdd:g}",
         f"Vddd vddd 0 {vddd:g}",
@@ -108,20 +163,20 @@ def stimulus(vdd, vddd, currents, steps=()):
         "Ren en_source en 1k",
         f"Vclk clk_source 0 pulse(0 {vddd:g} 0 5n 5n {CLOCK / 2 - 5e-9:.6g} {CLOCK:g})",
         "Rclk clk_source clk 1k",
-        f"Iin 0 iin pwl({pwl})",
+        f"Iin 0 iin pwl({stepped(currents['iin'], steps)})",
+        f"Iiref 0 iref pwl({stepped(currents['iref'], ())})",
+        f"Iibias 0 ibias pwl({stepped(currents['ibias'], bias_steps)})",
     ]
-    for name in ("iref", "ibias"):
-        lines.append(f"I{name} 0 {name} pwl(0 0 {ENABLE_AT:g} 0 {on:.9g} {currents[name]:g})")
     for name in ("iin", "iref", "ibias"):
         lines += [f"R{name}_shunt {name} 0 1T", f"C{name}_shunt {name} 0 1p"]
     return lines
 
 
-def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=()):
+def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=(), bias_steps=()):
     code = " ".join(f"code{bit}" for bit in range(CODE_BITS))
     half = setting["vddd"] / 2
     lines = ["* converter run", *header_lines(setting["header"], temp), f".include {setting['netlist']}", top_level(setting["netlist"])]
-    lines += stimulus(setting["vdd"], setting["vddd"], currents, steps)
+    lines += stimulus(setting["vdd"], setting["vddd"], currents, steps, bias_steps)
     lines += [f"Xdut vdda vddd 0 iin iref ibias clk en {code} valid over logmap", ".control"]
     lines.append("save v(en) v(valid) v(over) " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS)) + " " + " ".join(saved))
     lines.append(f"tran 1u {stop:.6g}")
@@ -169,6 +224,16 @@ class Slot:
         self.handle = None
 
 
+CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
+
+
+def cpu_minutes():
+    """CPU minutes of the transients that this process ran."""
+    with CPU_LOCK:
+        return sum(CPU_SECONDS.values()) / 60
+
+
 def run(folder, text, ngspice="ngspice"):
     """Run one deck in its own folder, single-threaded, and return its log."""
     folder = Path(folder)
@@ -185,7 +250,10 @@ def run(folder, text, ngspice="ngspice"):
     with Slot(), open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    cpu = usage.ru_utime + usage.ru_stime
+    (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
+    with CPU_LOCK:
+        CPU_SECONDS[str(folder)] = cpu
     log = (folder / "run.log").read_text()
     code = process.returncode = os.waitstatus_to_exitcode(status)
     if code:
@@ -245,14 +313,14 @@ def code_at(values, at_name, vddd):
     return sum(bit << index for index, bit in enumerate(bits)), over
 
 
-def codes(setting, folder, current, reads, temp=None, ibias=I_BIAS, steps=(), extra=(), saved=()):
+def codes(setting, folder, current, reads, temp=None, ibias=I_BIAS, steps=(), extra=(), saved=(), bias_steps=()):
     """Codes read at several times of one run from enable, as a list of (code, over),
     and the seconds from enable to valid. extra holds further measures, whose values
     come back in the dict given as the third item."""
     stop = max(at for _, at in reads) + 2e-6
     reading = [line for name, at in reads for line in read_code(setting, name, at)]
     text = deck(setting, {"iin": current, "iref": I_REF, "ibias": ibias}, stop, steps=steps, temp=temp,
-                measures=reading + list(extra), saved=saved)
+                measures=reading + list(extra), saved=saved, bias_steps=bias_steps)
     values = measures(run(folder, text))
     valid_at = value(values, "t_valid")
     if not 0 < valid_at < min(at for _, at in reads):

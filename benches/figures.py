@@ -10,8 +10,8 @@ def min_step(codes):
     return min(later - earlier for earlier, later in zip(codes, codes[1:]))
 
 
-def fit_error(currents, codes):
-    """Largest distance of the codes from their least-squares line against ln(current)."""
+def residuals(currents, codes):
+    """Distances of the codes from their least-squares line against ln(current)."""
     if len(currents) != len(codes) or len(codes) < 3:
         raise ValueError("a fit needs three or more codes, one for each current")
     if min(currents) <= 0:
@@ -22,7 +22,18 @@ def fit_error(currents, codes):
     if spread == 0:
         raise ValueError("the currents must differ")
     slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, codes)) / spread
-    return max(abs(code - (mean_y + slope * (value - mean_x))) for value, code in zip(x, codes))
+    return [code - (mean_y + slope * (value - mean_x)) for value, code in zip(x, codes)]
+
+
+def fit_error(currents, codes):
+    """Largest distance of the codes from their least-squares line against ln(current)."""
+    return max(abs(value) for value in residuals(currents, codes))
+
+
+def fit_rms(currents, codes):
+    """RMS distance of the codes from their least-squares line against ln(current)."""
+    found = residuals(currents, codes)
+    return math.sqrt(sum(value * value for value in found) / len(found))
 
 
 def worst_distance(pairs):

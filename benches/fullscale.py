@@ -13,6 +13,7 @@ def main():
     code, over, _ = converter.first_code(setting, setting["folder"] / "code_350n", I_IN)
     print(f"code_350n = {code}")
     print(f"over_350n = {over}")
+    print(f"transient_cpu_min = {converter.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

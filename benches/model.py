@@ -15,6 +15,9 @@ import converter
 
 ROOT = converter.ROOT
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sweep  # noqa: E402  (the transistor sweep's currents and schedule)
 
 CLOCK = converter.CLOCK
 I_REF = converter.I_REF
@@ -22,8 +25,12 @@ I_BIAS = converter.I_BIAS
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
 NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
 RAMP_LOW, RAMP_HIGH = 350e-12, 350e-9
-RAMP_POINTS = 2000
+RAMP_POINTS = 8000
 SEED = 1
+
+# one transient for the five transistor codes: 350 pA from enable, then each current for one frame,
+# which the model repeats (held for two frames, every first code after a step equalled the second)
+HELD_FRAMES = 1
 
 POWERUP = 512
 FRAME = 512
@@ -34,9 +41,16 @@ CONTROLS = ["pd_n", "pre", "boost", "az", "az_cmp", "sel_in", "plate_zero", "pla
             "plate_ref", "clamp"]
 
 # block bench grids
-CURVE_SPAN = 0.35
 CURVE_STEP = 4e-3
+U_LOW = -0.35
+U_ABOVE_VAZ = 0.05
 SWING = [-0.45, -0.25, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+HEADROOM = 0.2
+UPPER_SWINGS = 3
+# least step from vo1 at 0 V to the next level of the table
+LOWEST_GAP = 0.05
+COMMON_CURRENTS = [100e-12, 250e-12, 1.5e-9, 10e-9, 60e-9, 350e-9, 1e-6]
+FULL_SCALE = 350e-9
 VBE_CURRENTS = numpy.logspace(-10.5, -5.5, 76)
 AC_FREQUENCY = 1e6
 SLOPE_FACTORS = [0.7, 1.0, 1.4]
@@ -165,17 +179,60 @@ def static_deck(setting):
     lines += [f"let c = imag(1/v(alone_vo1))/{omega:.8g}", "echo capacitance integrate $&c",
               f"let c = imag(1/v(alone_vm))/{omega:.8g}", "echo capacitance autozero $&c"]
 
-    # transconductor curve, az open, vm and vo1 on their sources
-    lines += ["alter vaz dc = 0", "alter rvm = 1e-3"]
-    for index, swing in enumerate(SWING):
-        lines += [f"let level = $vaz+({swing:g})", "alter vvo1 dc = $&level",
-                  f"let low = $vaz - {CURVE_SPAN}", f"let high = $vaz + {CURVE_SPAN + CURVE_STEP / 2}",
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def swing_levels(vaz, vdd):
+    """vo1 less vaz at which the curves are taken: vo1 at 0 V for the power-up, the fixed levels,
+    and levels up to HEADROOM below vdda."""
+    top = vdd - HEADROOM - vaz
+    if vaz <= LOWEST_GAP or top <= SWING[-1] + 0.05:
+        raise ModelError(f"vaz of {vaz:.3f} V leaves no room for the transconductor's table")
+    # the fixed levels that lie above vo1 at 0 V, so the table stays in order at a low vaz
+    fixed = [swing for swing in SWING if swing > LOWEST_GAP - vaz]
+    upper = [SWING[-1] + (top - SWING[-1]) * (index + 1) / UPPER_SWINGS for index in range(UPPER_SWINGS)]
+    return [-vaz] + fixed + upper
+
+
+def curve_deck(setting, vaz, amps):
+    """The transconductor's output current into vo1 against u, at each level of vo1, with vp on the
+    input diode at amps, so that vp's level is that of a conversion at that current."""
+    vdd = setting["vdd"]
+    on = {"pd_n": vdd, "az_cmp": vdd, "plate_zero": vdd, "sel_in": vdd}
+    currents = {"iin": f"{amps:g}", "iref": f"{I_REF:g}", "ibias": f"{I_BIAS:g}"}
+    lines = ["* model parameters: transconductor curve at one common mode"]
+    lines += cells(setting, vdd, on, currents, vo1_ohms=1e-3, vm_ohms=1e-3)
+    lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", f"Vvm vm_source 0 {vaz:.6f}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "op", "let common = v(iin) - v(iref)", "set common = $&common", "echo common level $common"]
+    high = vaz + U_ABOVE_VAZ
+    for index, swing in enumerate(swing_levels(vaz, vdd)):
+        lines += [f"alter vvo1 dc = {vaz + swing:.6f}",
+                  f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = {vaz:.6f} + $common - ({U_LOW}) + {CURVE_STEP / 2:g}",
                   f"dc vvm $&low $&high {CURVE_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_static(folder, log):
+def read_curve(folder, log, vaz, vdd):
+    """One common-mode level's curves as (common, [(u rising, current), ...]) with u = vp - vm
+    against their levels in auto-zero."""
+    common = require(echoed(log, "common"), ["level"], "curve bench")[0]
+    rows = []
+    for index, swing in enumerate(swing_levels(vaz, vdd)):
+        data = numpy.loadtxt(Path(folder) / f"curve_{index}.txt", skiprows=1)
+        if data.ndim != 2 or data.shape[1] != 4:
+            raise ModelError(f"curve {index}: unexpected columns")
+        vm, vo1, current = data[:, 1], data[:, 2], data[:, 3]
+        if abs(numpy.mean(vo1) - vaz - swing) > 1e-4:
+            raise ModelError(f"curve {index}: vo1 not at its level")
+        u = common - (vm - vaz)
+        order = numpy.argsort(u)
+        rows.append((u[order], current[order]))
+    return common, rows
+
+
+def read_static(log):
     levels = echoed(log, "level")
     names = ["vaz", "vref", "vm_az"] + [f"{kind}_{plate}" for kind in ("plate", "lad") for plate in ("zero", "low", "high", "ref")]
     require(levels, names, "static bench")
@@ -185,18 +242,7 @@ def read_static(folder, log):
         raise ModelError("the diode's voltage does not rise with its current")
     capacitance = echoed(log, "capacitance")
     require(capacitance, ["iin_vp_ref", "iref_vp_ref", "iin_vp_in", "iref_vp_in", "integrate", "autozero"], "ac")
-
-    curve = []
-    for index, swing in enumerate(SWING):
-        data = numpy.loadtxt(Path(folder) / f"curve_{index}.txt", skiprows=1)
-        if data.ndim != 2 or data.shape[1] != 4:
-            raise ModelError(f"curve {index}: unexpected columns")
-        vm, vo1, current = data[:, 1], data[:, 2], data[:, 3]
-        if abs(numpy.mean(vo1) - levels["vaz"] - swing) > 1e-4:
-            raise ModelError(f"curve {index}: vo1 not at its level")
-        # vo1's source takes what the transconductor drives into vo1
-        curve.append((vm - levels["vaz"], current))
-    return levels, volts, capacitance, curve
+    return levels, volts, capacitance
 
 
 # sequencer timing for the transient block benches
@@ -299,6 +345,33 @@ def comparator_deck(setting, vaz, slopes):
     return "\n".join(lines) + "\n"
 
 
+def noise_deck(setting, vaz):
+    """Noise that C_az holds (vm against the plate) and that C_couple holds (cin against vo1)
+    in auto-zero, integrated from 1 Hz to 10 MHz."""
+    vdd = setting["vdd"]
+    on = {"pd_n": vdd, "az": vdd, "az_cmp": vdd, "plate_zero": vdd}
+    currents = {"iin": f"{I_REF:g}", "iref": f"dc {I_REF:g} ac 1", "ibias": f"{I_BIAS:g}"}
+    lines = ["* model parameters: auto-zero noise"]
+    lines += cells(setting, vdd, on, currents, vo1_ohms=1e15, vm_ohms=1e15, shifted=True)
+    # KLU breaks .noise in this ngspice build
+    lines += [".options sparse", ".option noopiter", f"Vvo1 vo1_source 0 {vaz:.6f}", f"Vvm vm_source 0 {vaz:.6f}",
+              "Xreceiver cmp_n 0 0 vddd vddd cmp_r sky130_fd_sc_hd__inv_1", ".control",
+              "noise v(vm, plate) iiref dec 20 1 10meg", "setplot noise2", "echo noise transconductor $&onoise_total",
+              "noise v(cin, vo1) iiref dec 20 1 10meg", "setplot noise4", "echo noise comparator $&onoise_total",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_noise(log):
+    if re.search(r"(?i)\bklu\b.*(error|fail)", log):
+        raise ModelError("the noise bench ran into KLU")
+    noise = echoed(log, "noise")
+    transconductor, comparator = require(noise, ["transconductor", "comparator"], "noise bench")
+    if not (0 < transconductor < 0.01 and 0 < comparator < 0.01):
+        raise ModelError(f"the noise bench gives {transconductor:g} and {comparator:g} V rms")
+    return transconductor, comparator
+
+
 def clock_means(time, values, start, count):
     """Mean of a uniformly sampled waveform over each of count clocks from start."""
     means = []
@@ -335,6 +408,63 @@ def delivered(wave):
     return tables
 
 
+def diode(vbe, amps):
+    """Diode voltage and slope n U_T at a current, read from the table as the model reads it."""
+    ln_currents = numpy.log(VBE_CURRENTS)
+    step = ln_currents[1] - ln_currents[0]
+    position = (math.log(amps) - ln_currents[0]) / step
+    index = min(max(math.floor(position), 0), len(vbe) - 2)
+    slope = (vbe[index + 1] - vbe[index]) / step
+    return vbe[index] + (position - index) * (vbe[index + 1] - vbe[index]), slope
+
+
+def relax(offset, slope, tau, elapsed):
+    """A diode node offset from its level, fed by its current, after elapsed seconds."""
+    return -slope * numpy.log1p(numpy.expm1(-offset / slope) * numpy.exp(-elapsed / tau))
+
+
+def mux_wave(time, vbe, capacitance, current, frames=STEP_FRAMES):
+    """vp's level against vref as the model computes it: V_d while sel_in is high, plus the charge
+    that vp shares with the diode node it joins and that node's recovery."""
+    vd = diode(vbe, current)[0] - diode(vbe, I_REF)[0]
+    slope_in, slope_ref = diode(vbe, current)[1], diode(vbe, I_REF)[1]
+    c_vp = capacitance["iin_vp_in"] - capacitance["iin_vp_ref"]
+    c_in, c_ref = capacitance["iin_vp_ref"], capacitance["iref_vp_in"]
+    edges = sorted([(frame_step(frame, HALF), True) for frame in range(frames)]
+                   + [(frame_step(frame, 2 * HALF), False) for frame in range(frames)])
+    level = numpy.zeros_like(time)
+    offset_in = offset_ref = 0.0
+    selected = False
+    start = 0.0
+    for stop, rising in edges + [(math.inf, None)]:
+        inside = (time >= start) & (time < stop)
+        tau_in = (c_in + (c_vp if selected else 0.0)) * slope_in / current
+        tau_ref = (c_ref + (0.0 if selected else c_vp)) * slope_ref / I_REF
+        elapsed = time[inside] - start
+        if selected:
+            level[inside] = vd + relax(offset_in, slope_in, tau_in, elapsed)
+        else:
+            level[inside] = relax(offset_ref, slope_ref, tau_ref, elapsed)
+        if rising is None:
+            break
+        offset_in = float(relax(offset_in, slope_in, tau_in, stop - start))
+        offset_ref = float(relax(offset_ref, slope_ref, tau_ref, stop - start))
+        if rising:
+            offset_in += c_vp / (c_in + c_vp) * (offset_ref - offset_in - vd)
+        else:
+            offset_ref += c_vp / (c_ref + c_vp) * (offset_in - offset_ref + vd)
+        selected = rising
+        start = stop
+    return {"time": time, "vp": level, "vm": numpy.zeros_like(time)}, vd
+
+
+def residual(wave, vbe, capacitance, current):
+    """Step tables less what the model's own mux and diode terms give at the same current."""
+    measured = delivered(wave)
+    predicted = delivered(mux_wave(wave["time"], vbe, capacitance, current)[0])
+    return {name: [a - b for a, b in zip(measured[name], predicted[name])] for name in measured}
+
+
 def lag(wave, tables, curve_at):
     """Time constant of the transconductor's output current, from the charge that it lags
     behind its DC curve over the first clocks of each phase of the first frame."""
@@ -367,16 +497,24 @@ def comparator_delays(log, slopes):
     return delays
 
 
-def parameters(static, tables, tau, slopes, delays, temp):
-    """The model's parameter file as lines, and the figures printed for it."""
-    levels, vbe, capacitance, curve = static
-    u = -curve[0][0][::-1]
+def parameters(static, swing, curves, tables, full_tables, tau, slopes, delays, noise, temp):
+    """The model's parameter file as lines, and the figures printed for it. curves holds
+    (common, rows) for each common-mode level, rows being (u, current) for each swing level."""
+    levels, vbe, capacitance = static
+    curves = sorted(curves, key=lambda item: item[0])
+    u = curves[0][1][0][0]
     step = float(numpy.mean(numpy.diff(u)))
     if numpy.max(numpy.abs(numpy.diff(u) - step)) > 1e-3 * step:
         raise ModelError("the transconductor sweep is not on a uniform grid")
-    currents = numpy.concatenate([row[1][::-1] for row in curve])
+    for _, rows in curves:
+        for row_u, _ in rows:
+            if len(row_u) != len(u) or numpy.max(numpy.abs(row_u - u)) > 1e-3 * step:
+                raise ModelError("the transconductor sweeps are not on one grid")
+    currents = numpy.concatenate([current for _, rows in curves for _, current in rows])
+    commons = [common for common, _ in curves]
     ln_currents = numpy.log(VBE_CURRENTS)
     c_vp = capacitance["iin_vp_in"] - capacitance["iin_vp_ref"]
+    full_vd = diode(vbe, FULL_SCALE)[0] - diode(vbe, I_REF)[0]
     kelvin = temp + 273.15
     scalars = {
         "vaz": levels["vaz"],
@@ -386,8 +524,9 @@ def parameters(static, tables, tau, slopes, delays, temp):
         "c_in_node": capacitance["iin_vp_ref"],
         "c_ref_node": capacitance["iref_vp_in"],
         "tau_gm": tau,
-        # kT/C of the charge held on C_az when az opens
-        "noise_rms": math.sqrt(1.380649e-23 * kelvin / capacitance["autozero"]),
+        "noise_rms": noise[0],
+        "noise_cmp_rms": noise[1],
+        "full_vd": full_vd,
         "vbe_ln_start": float(ln_currents[0]),
         "vbe_ln_step": float(ln_currents[1] - ln_currents[0]),
         "u_start": float(u[0]),
@@ -395,8 +534,8 @@ def parameters(static, tables, tau, slopes, delays, temp):
     }
     if min(scalars[name] for name in ("c_integrate", "c_az", "c_in_node", "c_ref_node")) <= 0 or c_vp < 0:
         raise ModelError("a measured capacitance is not positive")
-    arrays = {"vbe": vbe, "swing": SWING, "curve": currents, "delay_slope": slopes,
-              "delay_time": delays, **tables}
+    arrays = {"vbe": vbe, "common": commons, "swing": swing, "curve": currents, "delay_slope": slopes,
+              "delay_time": delays, **tables, **{f"{name}_full": values for name, values in full_tables.items()}}
     lines = [f"{name} {value:.9g}" for name, value in scalars.items()]
     lines += [f"{name} {len(values)} " + " ".join(f"{value:.9g}" for value in values) for name, values in arrays.items()]
     zero = levels["plate_zero"]
@@ -408,13 +547,18 @@ def parameters(static, tables, tau, slopes, delays, temp):
         "vm_low_delivered_mv": numpy.mean(tables["low_steady"]) * 1e3,
         "vm_high_delivered_mv": -numpy.mean(tables["high_steady"]) * 1e3,
         "vn_delivered_mv": -numpy.mean(tables["ref_steady"]) * 1e3,
+        "high_full_extra_mv": numpy.mean(numpy.subtract(full_tables["high_steady"], tables["high_steady"])) * 1e3,
+        "ref_full_extra_mv": numpy.mean(numpy.subtract(full_tables["ref_steady"], tables["ref_steady"])) * 1e3,
+        "full_vd_mv": full_vd * 1e3,
         "ideality_250p": float(numpy.interp(math.log(I_REF), ln_currents[:-1], numpy.diff(vbe) / numpy.diff(ln_currents)))
         / (8.617333e-5 * kelvin),
         "c_integrate_pf": capacitance["integrate"] * 1e12,
         "c_az_pf": capacitance["autozero"] * 1e12,
         "c_vp_ff": c_vp * 1e15,
         "tau_gm_us": tau * 1e6,
-        "noise_uv": scalars["noise_rms"] * 1e6,
+        "noise_uv": noise[0] * 1e6,
+        "noise_cmp_uv": noise[1] * 1e6,
+        "table_top_v": swing[-1],
         **{f"trip_delay_us_{index}": delay * 1e6 for index, delay in enumerate(delays)},
         **{f"trip_slope_mv_per_us_{index}": slope * 1e-3 for index, slope in enumerate(slopes)},
     }
@@ -448,6 +592,11 @@ module model_bench;
   int currents, record, status;
   real amps;
 
+  task report;
+    $display("model_outside %0d", dut.outside);
+    $display("model_peak_vo1 %.6f", dut.peak_y);
+  endtask
+
   function automatic bit next_current();
     return $fscanf(currents, "%s %f", direction, amps) == 2;
   endfunction
@@ -460,6 +609,30 @@ module model_bench;
     record = $fopen(record_file, "w");
     if (currents == 0 || record == 0)
       $fatal(1, "model_bench: cannot open the current list or the record");
+
+    if ($test$plusargs("sequence")) begin
+      // one enable, the current stepped and the code read at the times listed
+      string kind;
+      real at_ns;
+      fork
+        #({enable_ns}) en = 1;
+      join_none
+      while ($fscanf(currents, "%s %f %f", kind, at_ns, amps) == 3) begin
+        if (at_ns < $realtime)
+          $fatal(1, "model_bench: the sequence goes back in time");
+        #(at_ns - $realtime);
+        if (kind == "step")
+          iin = amps;
+        else begin
+          if (valid !== 1'b1)
+            $fatal(1, "model_bench: valid is low at %.0f ns", at_ns);
+          $fdisplay(record, "%s %.9e %0d %0d", kind, iin, code, over);
+        end
+      end
+      report();
+      $fclose(record);
+      $finish;
+    end
 
     if ($test$plusargs("first")) begin
       // one enable a current, each read at the converter bench's time after its enable
@@ -475,6 +648,7 @@ module model_bench;
         $fdisplay(record, "%s %.9e %0d %0d", direction, amps, code, over);
         trial++;
       end
+      report();
       $fclose(record);
       $finish;
     end
@@ -491,6 +665,7 @@ module model_bench;
       @(negedge clk);
       $fdisplay(record, "%s %.9e %0d", direction, amps, code);
       if (!next_current()) begin
+        report();
         $fclose(record);
         $finish;
       end
@@ -521,21 +696,73 @@ def compile_model(folder, setting):
     return folder / "model.vvp"
 
 
-def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED):
-    """Run the model over a list of (direction, amps); the record's lines come back split."""
+def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequence=None):
+    """Run the model over a list of (direction, amps), or over a sequence of (kind, seconds, amps)
+    events; the record's lines come back split, with the table look-ups outside the measured
+    curves and the peak of vo1 above vaz."""
     record = Path(record)
     listing = record.with_suffix(".currents")
-    listing.write_text("".join(f"{direction} {amps:.9e}\n" for direction, amps in currents))
+    if sequence is None:
+        listing.write_text("".join(f"{direction} {amps:.9e}\n" for direction, amps in currents))
+        mode = ["+first"] if first else []
+        expected = len(currents)
+    else:
+        listing.write_text("".join(f"{kind} {at * 1e9:.6f} {amps:.9e}\n" for kind, at, amps in sequence))
+        mode = ["+sequence"]
+        expected = sum(kind != "step" for kind, _, _ in sequence)
     command = ["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+seed={seed}",
-               f"+currents={listing}", f"+record={record}"] + (["+first"] if first else [])
+               f"+currents={listing}", f"+record={record}"] + mode
     done = subprocess.run(command, capture_output=True, text=True)
-    (record.with_suffix(".log")).write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?mi)^(fatal|error)|\$fatal", done.stdout + done.stderr):
-        raise ModelError(f"the model stopped: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    output = done.stdout + done.stderr
+    (record.with_suffix(".log")).write_text(output)
+    if done.returncode or re.search(r"(?mi)^(fatal|error)|\$fatal", output):
+        raise ModelError(f"the model stopped: {output.strip().splitlines()[-1:]}")
     lines = [line.split() for line in record.read_text().splitlines() if line.strip()]
-    if len(lines) != len(currents):
-        raise ModelError(f"the model gave {len(lines)} codes for {len(currents)} currents")
-    return lines
+    if len(lines) != expected:
+        raise ModelError(f"the model gave {len(lines)} codes for {expected} reads")
+    outside = re.search(r"(?m)^model_outside (\d+)$", output)
+    peak = re.search(rf"(?m)^model_peak_vo1 ({NUMBER})$", output)
+    if not outside or not peak:
+        raise ModelError("the model did not report its table look-ups")
+    return lines, int(outside.group(1)), float(peak.group(1))
+
+
+def code_sequence(currents=CURRENTS, held=HELD_FRAMES):
+    """Steps and reads of the one transient, from the frame table: the first current from enable,
+    each further current stepped in three clocks after a code loads and held for held frames. The
+    compared reads are those at which the current has been steady for the whole frame before."""
+    reads, steps, compared = [], [], []
+    for index, amps in enumerate(currents):
+        frames = 1 if index == 0 else held
+        for count in range(frames):
+            frame = len(reads) + 1
+            if index and count == 0:
+                steps.append((converter.step_time(frame - 1), amps))
+            reads.append((f"frame{frame - 1}", converter.read_time(frame)))
+        compared.append(reads[-1][0])
+    return reads, steps, compared
+
+
+def sweep_codes(vvp, parameter_file, folder):
+    """The model's codes at the transistor sweep's currents, in the sweep's own schedule of three
+    transients of one current a frame; as (current, code), with the look-ups outside and peak vo1."""
+    points = sweep.currents()
+    found, outside, peak = {}, 0, 0.0
+    for number, indices in enumerate(sweep.shares()):
+        amps = [points[index] for index in indices]
+        steps, reads = sweep.schedule(amps)
+        lines, missed, high = simulate(vvp, parameter_file, [], folder / f"sweep_{number}.txt",
+                                       sequence=model_sequence(amps[0], reads, steps))
+        codes = dict((line[0], int(line[2])) for line in lines)
+        found.update({index: codes[name] for index, (name, _) in zip(indices, reads)})
+        outside += missed
+        peak = max(peak, high)
+    return [(points[index], found[index]) for index in range(len(points))], outside, peak
+
+
+def model_sequence(first, reads, steps):
+    events = [("step", 0.0, first)] + [("step", at, amps) for at, amps in steps] + [(name, at, 0.0) for name, at in reads]
+    return sorted(events, key=lambda event: event[1])
 
 
 def ramp(points=RAMP_POINTS):
@@ -546,10 +773,21 @@ def ramp(points=RAMP_POINTS):
 
 def block_benches(setting, pool, static_job):
     folder = setting["folder"]
-    static = read_static(folder / "static", static_job.result())
-    levels, _, capacitance, curve = static
+    static = read_static(static_job.result())
+    levels, vbe, capacitance = static
     vaz = levels["vaz"]
-    u_rows = -curve[SWING.index(0.0)][0][::-1], curve[SWING.index(0.0)][1][::-1]
+    swing = swing_levels(vaz, setting["vdd"])
+    curve_jobs = [pool.submit(run, folder / f"curve_{index}", curve_deck(setting, vaz, amps))
+                  for index, amps in enumerate(COMMON_CURRENTS)]
+    noise_job = pool.submit(run, folder / "noise", noise_deck(setting, vaz))
+    steps = {current: pool.submit(run, folder / name, steps_deck(setting, vaz, current))
+             for name, current in (("steps", I_REF), ("steps_full", FULL_SCALE))}
+    curves = [read_curve(folder / f"curve_{index}", job.result(), vaz, setting["vdd"])
+              for index, job in enumerate(curve_jobs)]
+
+    # the de-integration slope from the curve with vp on the reference diode at vo1 = vaz
+    common, rows = min(curves, key=lambda item: abs(item[0]))
+    u_rows = rows[swing.index(0.0)]
 
     def curve_at(value):
         return float(numpy.interp(value, *u_rows))
@@ -558,31 +796,35 @@ def block_benches(setting, pool, static_job):
     if slope <= 0:
         raise ModelError("the transconductor does not de-integrate at -V_N")
     slopes = [slope * factor for factor in SLOPE_FACTORS]
-    steps = pool.submit(run, folder / "steps", steps_deck(setting, vaz, I_REF))
     trips = pool.submit(run, folder / "comparator", comparator_deck(setting, vaz, slopes))
-    steps.result()
+    steps[I_REF].result()
     wave = read_steps(folder / "steps")
-    tables = delivered(wave)
+    tables = residual(wave, vbe, capacitance, I_REF)
     tau = lag(wave, tables, curve_at)
+    steps[FULL_SCALE].result()
+    full_tables = residual(read_steps(folder / "steps_full"), vbe, capacitance, FULL_SCALE)
+    noise = read_noise(noise_job.result())
     delays = comparator_delays(trips.result(), slopes)
-    return parameters(static, tables, tau, slopes, delays, setting["temp"])
+    return parameters(static, swing, curves, tables, full_tables, tau, slopes, delays, noise, setting["temp"])
 
 
-def transistor_code(setting, name, current):
-    code, over, _ = converter.first_code(setting, setting["folder"] / f"transistor_{name}", current)
-    return code
+def transistor_codes(setting, reads, steps):
+    found, _, _ = converter.codes(setting, setting["folder"] / "transistor", CURRENTS[0], reads, steps=steps)
+    return [code for code, _ in found]
 
 
 def main():
-    from linearity import analyse
+    from linearity import analyse, ideal_figures
 
     setting = converter.corner()
     folder = setting["folder"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    reads, steps, compared = code_sequence()
+    names = [name for name, _ in reads]
 
     with ThreadPoolExecutor(max_workers=converter.workers()) as pool:
+        transistors = pool.submit(transistor_codes, setting, reads, steps)
         static = pool.submit(run, folder / "static", static_deck(setting))
-        transistors = [pool.submit(transistor_code, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
         lines, printed = block_benches(setting, pool, static)
 
         parameter_file = folder / "model_parameters.txt"
@@ -592,29 +834,47 @@ def main():
             + "\n".join(lines) + "\n")
         vvp = compile_model(folder / "icarus", setting)
 
-        record = simulate(vvp, parameter_file, ramp(), folder / "icarus/ramp.txt")
+        currents = ramp()
+        record, ramp_outside, ramp_peak = simulate(vvp, parameter_file, currents, folder / "icarus/ramp.txt")
         record_file = folder / "model_record.txt"
         record_file.write_text(f"# model codes over the ramp, {corner}, seed {SEED}\n"
                                + "".join(f"{direction} {amps} {code}\n" for direction, amps, code in record))
         figures = analyse(record_file)
+        resolution = ideal_figures(currents)
 
-        firsts = simulate(vvp, parameter_file, [("first", amps) for amps in CURRENTS], folder / "icarus/first.txt",
-                          first=True)
-        model_codes = [int(line[2]) for line in firsts]
-        transistor_codes = [job.result() for job in transistors]
+        sequence, sequence_outside, sequence_peak = simulate(
+            vvp, parameter_file, [], folder / "icarus/sequence.txt", sequence=model_sequence(CURRENTS[0], reads, steps))
+        model_codes = dict(zip(names, (int(line[2]) for line in sequence)))
+        swept, sweep_outside, sweep_peak = sweep_codes(vvp, parameter_file, folder / "icarus")
+        (folder / "model_sweep.txt").write_text(
+            f"# model codes at the currents of scripts/sweep.py, {corner}, seed {SEED}; written by benches/model.py\n"
+            + "".join(f"{amps:.6g} {code}\n" for amps, code in swept))
+        transistor_codes_read = dict(zip(names, transistors.result()))
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
-    for name, code in zip(NAMES, model_codes):
-        print(f"model_code_{name} = {code}")
-    for name, code in zip(NAMES, transistor_codes):
-        print(f"transistor_code_{name} = {code}")
+    for label, name in zip(NAMES, compared):
+        print(f"model_code_{label} = {model_codes[name]}")
+    for label, name in zip(NAMES, compared):
+        print(f"transistor_code_{label} = {transistor_codes_read[name]}")
+    # with a current held for more than one frame, how far its first code is from its last
+    first_frames = [name for name, _ in reads if name not in compared]
+    if first_frames:
+        settling = max(abs(transistor_codes_read[name] - transistor_codes_read[f"frame{int(name[5:]) + 1}"])
+                       for name in first_frames)
+        print(f"transistor_step_settling_lsb = {settling}")
+    outside = ramp_outside + sequence_outside + sweep_outside
+    print(f"table_outside = {outside}")
+    print(f"peak_vo1_above_vaz_v = {max(ramp_peak, sequence_peak, sweep_peak):.4f}")
     print(f"inl_lsb = {figures['inl_lsb']:.4f}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
+    print(f"dnl_resolution_lsb = {resolution['dnl_lsb']:.4f}")
     print(f"missing_codes = {figures['missing_codes']}")
     print(f"hysteresis_lsb = {figures['hysteresis_lsb']:.4f}")
     print(f"ramp_conversions = {figures['conversions']}")
-    print(f"agreement_lsb = {max(abs(a - b) for a, b in zip(model_codes, transistor_codes))}")
+    print(f"agreement_lsb = {max(abs(model_codes[name] - transistor_codes_read[name]) for name in compared)}")
+    if outside:
+        raise ModelError(f"{outside} look-ups fell outside the transconductor's table")
 
 
 if __name__ == "__main__":

@@ -16,10 +16,8 @@ offset: transconductor and comparator residual after the power-up auto-zero, fro
 .csparam t_low={t_low} t_deint={t_deint} t_stop={t_stop}
 
 * the default tolerances move the comparator part by about 0.01 mV
-* The default gmin of 1 pS across every junction of the open az switch sinks
-* 0.6 pA from vm at any temperature and moves the held voltage 0.2 mV a
-* millisecond. The kit's own junction leakage there is a few fA.
-.options reltol=1e-5 abstol=1e-15 gmin=1e-15
+* gmin comes from the configuration's [spice] options, 1e-15 for every bench
+.options reltol=1e-5 abstol=1e-15
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

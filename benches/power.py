@@ -13,9 +13,9 @@ import supply
 I_IN = 11.1e-9
 I_REF = converter.I_REF
 I_BIAS = converter.I_BIAS
-AUTOZERO_CLOCKS = 128
 CODE_READ = converter.FIRST_READ
-STOP = converter.ENABLE_AT + (converter.FIRST_CODE_CLOCKS + converter.FRAME_CLOCKS + 8) * converter.CLOCK
+AUTOZERO_START, AUTOZERO_END = converter.phase("autozero", 1)
+STOP = converter.edge(AUTOZERO_START + converter.FRAME_CLOCKS) + 2e-6
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
 LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -25,15 +25,14 @@ ROUTED = converter.ROOT / "build/flow"
 
 
 def frame_measures():
-    # The edge that loads the first code also closes az, so the rise of valid starts
-    # the auto-zero phase of the steady frame.
+    """Averages over the first frame's auto-zero and the next frame's integration and de-integration."""
+    start = converter.edge(AUTOZERO_START)
+    autozero_end = converter.edge(AUTOZERO_END)
+    frame_end = converter.edge(AUTOZERO_START + converter.FRAME_CLOCKS)
     return [
-        "let frame_start = t_valid",
-        f"let autozero_end = t_valid + {AUTOZERO_CLOCKS * converter.CLOCK:.9g}",
-        f"let frame_end = t_valid + {converter.FRAME_CLOCKS * converter.CLOCK:.9g}",
-        "meas tran vdda_frame_a avg i(vdda) from=$&frame_start to=$&frame_end",
-        "meas tran vddd_frame_a avg i(vddd) from=$&frame_start to=$&frame_end",
-        "meas tran vddd_autozero_a avg i(vddd) from=$&frame_start to=$&autozero_end",
+        f"meas tran vdda_frame_a avg i(vdda) from={start:.9g} to={frame_end:.9g}",
+        f"meas tran vddd_frame_a avg i(vddd) from={start:.9g} to={frame_end:.9g}",
+        f"meas tran vddd_autozero_a avg i(vddd) from={start:.9g} to={autozero_end:.9g}",
     ]
 
 
@@ -112,6 +111,7 @@ def main():
     print(f"digital_cells_uw = {cells_uw:.4g}")
     print(f"logic_uw = {logic_uw:.4g}")
     print(f"total_uw = {analog_uw + cells_uw + logic_uw:.4g}")
+    print(f"transient_cpu_min = {converter.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,7 @@ def main():
         print(f"code_{name}_{temp:g}c = {code}")
         print(f"over_{name}_{temp:g}c = {over}")
     print(f"midscale_drift_lsb = {midscale_drift(results['11n1', COLD][0], results['11n1', HOT][0])}")
+    print(f"transient_cpu_min = {converter.cpu_minutes():.2f}")
 
     # a clipped full-scale code has no drift to measure, so the figure is left out
     if results["350n", COLD][1] or results["350n", HOT][1]:

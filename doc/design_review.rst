@@ -200,3 +200,63 @@ DR22 comes from a DC check of the revision on the kit's models: copies of the tr
      - Misses midscale_drift
      - The nfet mirrors of the transconductor are now lvt devices of W=16 L=4 (they were W=4 L=8), for room under the input pfets at 70 C, and the bump pair is W=4 (it was W=16). The ladder has M = 14 and N = 7, and the DC check gives -0.88, +0.95 and -2.13 LSB at tt, ss and ff (DC check of the ratio scheme).
      - tempco bench at every corner (midscale_drift), open as logmap:spec:midscale_drift. DC check of the scheme, scripts/ratio_dc.py (make dc-check)
+
+Review of the drawn converter
+-----------------------------
+
+DR23 to DR31 come from a reading of the drawn converter as landed, its benches, its model and its logic sign-off, with short DC runs at the slow and fast corners, unit tests, Icarus runs of the model and runs of mutated RTL. DR23, DR24 and DR28 to DR30 are fixed in the design and the benches as below. DR25 to DR27 and DR31 are not worked on yet: each stands in signoff/pending under its own key, with the review's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR23
+     - At slow, 1.62 V, 0 C, the second half of a full-scale integration (vp on the input diode, the plate on lad_high) left the transconductor's tail 93 mV of V_SD, 4.0 U_T, and its output current 1.5% below the curve that the DC check and the model took with vp on the reference diode. The convert bench's tail window sat in the power-up auto-zero, so the 742.7 and 770.8 mV that it printed were auto-zero figures.
+     - Headroom at its edge at slow and cold, most of model_agreement at slow_cold; no row saw it
+     - Every bench's windows come from one frame table beside the deck builder (Conversion frame). The convert bench reads the tail over the second half of the first integration at 350 nA, edges 578 to 642, and prints it in mV and in U_T at the run's temperature; the project row tail_headroom holds it at least 5 U_T at every corner. The DC check takes each phase at its own gate voltages. The transconductor was redesigned for room and a straight curve (Transconductor at the top of the range): 162.6 mV, 6.91 U_T at slow_cold. The model's curve table has the common mode of vp as a third input.
+     - convert bench at every corner (tail_headroom); ``signoff sim signoff/logmap.toml convert --corner slow_cold`` on 2026-12-23 read 6.906 U_T. DC check, scripts/ratio_dc.py (DC check of the ratio scheme). Model bench at every corner (model_agreement)
+   * - DR24
+     - ngspice's default gmin of 1 pS sank about 0.6 pA from vm in every converter transient; only the offset bench set 1e-15. Every code and model parameter carried it.
+     - A simulator artefact larger than the kit's junction leakage in every figure
+     - ``[spice] options = "gmin=1e-15"`` in both sign-off configurations, which signoff writes into every deck and into the header of every command bench; the offset bench's own setting is gone, and the DC check sets the same value. The typical codes moved from 12, 68, 127, 183, 234 to 13, 69, 128, 185, 236 (Simulator gmin in the converter benches).
+     - Every bench through signoff; unit test Parse.test_deck_sets_gmin for the DC check
+   * - DR25
+     - cmp_n swings to vdda and drives an inv_1 on vddd; at fast, 70 C with vddd at 1.98 V and vdda at 1.62 V the review computed 75.4 nA from vddd through all of power-down, which no row reads.
+     - Sleep current 11 times the analog power-down figure
+     - Not worked on yet (signoff/pending, sleep_current).
+     - None yet
+   * - DR26
+     - The comparator bench feeds 2.5 nA into one pfet unit where the bias block gave 5 nA (7.5 nA since the pfet reference has six units), and two comments gave the transconductor's tail as 20 nA and the comparator's as 10 nA.
+     - Trip delays of the crossings record at half bias or less
+     - The comments now give 60 nA and 30 nA, the currents of the six-unit reference. The comparator bench's bias is not worked on yet (signoff/pending, comparator_bench_bias).
+     - None yet
+   * - DR27
+     - The 200-seed offset record reads the comparator's sign backwards; the review puts the cause in the off az_cmp nfet leaking cin towards ota (estimate, not run).
+     - offset_200_seeds, 9 of 200 at fast_hot
+     - Not worked on yet (signoff/pending, offset_200_seeds).
+     - None yet
+   * - DR28
+     - The model's ramp had 2000 points on one grid for both sweeps, so an ideal converter read 0.10 to 0.11 LSB of DNL through the same analysis, and model_dnl at slow_cold (0.482 against 0.5) was inside the sampling error.
+     - model_dnl met by less than its resolution
+     - The ramp has 8000 points each way. The bench prints the DNL of an ideal converter through the same analysis on the same ramp as dnl_resolution_lsb, 0.027 LSB.
+     - Unit tests Resolution.test_bench_ramp (under 0.05 LSB at the bench's point count) and Resolution.test_coarse_ramp_misses_the_bound; model bench
+   * - DR29
+     - The model's noise was sqrt(kT/C_az), 31.5 uV at typical, where the noise bench gives 65 to 75 uV, and the comparator's sample was missing.
+     - A model parameter that no bench measured
+     - Both samples come from a .noise run in the model bench's own folder: the transconductor's, applied when az opens, and the comparator's, applied when az_cmp opens (65.8 and 131.8 uV at typical, 61.2 and 124.6 uV at slow_cold, model bench runs of 2026-12-23).
+     - Unit tests Model.test_transconductor_noise_reaches_the_codes and Model.test_comparator_noise_reaches_the_codes; model bench
+   * - DR30
+     - delivered(), read_static() and parameters() had no known-answer tests, and the transconductor's table stopped at vaz + 0.7 V with look-ups outside it clamped silently.
+     - Measurement code that could be wrong by a factor of 2 unseen
+     - Known-answer tests for each. The table runs from vo1 at 0 V to vdda - 0.2 V; every look-up outside it is counted, a count above zero fails the run, and the bench prints table_outside and the peak of vo1 above vaz.
+     - Unit tests Delivered, ReadStatic, ReadCurve, Parameters and Model.test_narrow_table_is_counted; model bench (table_outside 0 at typical and slow_cold on 2026-12-23)
+   * - DR31
+     - The sequencer testbench's cmp glitch misses the window between the trip and the next clock edge, and the reset test lowers en as clk and cmp become known, samples at points only and runs on a separate Yosys netlist.
+     - Logic faults that the signed-off rows pass
+     - Not worked on yet (signoff/pending, sequencer_glitch_and_reset).
+     - None yet

@@ -29,7 +29,7 @@ Fix
 
 The transconductor's auto-zero loop now settles within one auto-zero at the normal bias, so no in-range frame is boosted:
 
-- The normal pfet reference is four units (10 nA), which puts the loop's unity-gain frequency at 1084 Hz at typical (loops bench), a time constant near 23 clocks. Eight units gave 1962 Hz but bent the transconductor's curve, so that the DC check moved the 11.1 nA code 6.4 LSB from 0 to 70 C at ss.
+- The normal pfet reference was four units (10 nA; six units, 15 nA, since), which puts the loop's unity-gain frequency at 1084 Hz at typical (loops bench), a time constant near 23 clocks (854 Hz and about 30 clocks after the transconductor was redesigned for the top of the range, and 1238 Hz, about 21 clocks, with the reference at six units since; see Transconductor at the top of the range and Auto-zero after an over-range frame). Eight units gave 1962 Hz but bent the transconductor's curve, so that the DC check moved the 11.1 nA code 6.4 LSB from 0 to 70 C at ss.
 - The boost (four more units) runs in the first 128 clocks of the power-up only.
 - A frame that reads 0 leaves vo1 more than 150 mV below its auto-zero level after silence. Its auto-zero starts in HOLD, a few clocks after the count window opens, and has about 370 clocks at the normal bias. A first try boosted the first 32 clocks of the auto-zero after a frame that read 0 or over, and silence then 350 pA still read 15 against 12 at slow, 0 C (held voltage 1.2 mV from its settled value at the end of auto-zero).
 

@@ -1,5 +1,5 @@
 Planted comparator fault not caught on the drawn core
-====================================================
+=====================================================
 
 The planted fault comparator_az_wrong_input swaps the comparator's input pair, so that its auto-zero loop feeds back positively. It was caught by the loops bench on the schematic. After the core was drawn, the CI run of commit 4f55d11 (2026-12-23) reported it as not caught, for two causes.
 

@@ -164,7 +164,7 @@ def bias(layout):
     # master and mirror nfets, W=2 L=8
     mirrors = band("n", 3.2, ["nbias", "pbias", "pladder", "pdivide"])
     mirrors.row(2, 8, "nbias", ["vss", "nbias", "vss", "nbias", "vss"])
-    mirrors.row(2, 8, "nbias", ["vss", "pbias", "vss", "pbias", "vss"])
+    mirrors.row(2, 8, "nbias", ["vss", "pbias", "vss", "pbias", "vss", "pbias", "vss"])
     mirrors.row(2, 8, "nbias", ["vss", "pladder", "vss", "pladder", "vss"])
     mirrors.row(2, 8, "nbias", ["vss", "pdivide"])
 

@@ -554,7 +554,8 @@ def logmap_core(layout, cells):
     sheet.wire("met2", [(climb["vo1"], tracks["vo1"]), (climb["vo1"], vo1_y), (wlr["out"][0], vo1_y)], M2)
 
     # comparator over the transconductor, its az switch under it
-    top_y = snap(core_y + 49.3 + TOP_GAP)
+    _, _, _, wlr_top = wlr.sheet.bbox()
+    top_y = snap(core_y + wlr_top + TOP_GAP)
     cmp = Placed(sheet, cells["comparator"], DIODE_X, top_y)
     x = cmp["ota"][0] - pins(cells["tgate"])["a"][0]
     azc = Placed(sheet, cells["tgate"], snap(x), top_y - 4.2)

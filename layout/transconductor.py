@@ -3,13 +3,13 @@ from draw import CONT, Row, Sheet, pfet_in_well, snap
 # W and L of every device in spice/transconductor.spice
 SIZES = {
     "XMt": (4, 20),
-    "XMd": (8, 1),
-    "XMin": (8, 1),
-    "XMb": (4, 1),
+    "XMd": (12, 1),
+    "XMin": (12, 1),
+    "XMb": (14, 1),
     "XMn": (16, 4),
     "XMp3": (4, 8),
     "XMnc": (12, 0.5),
-    "XMpc": (12, 0.5),
+    "XMpc": (4, 2),
     "XMncs": (4, 20),
     "XMncd": (0.42, 8),
     "XMpcs": (2, 8),
@@ -17,7 +17,7 @@ SIZES = {
 }
 
 # parallel fingers each device is drawn as
-FINGERS = {"XMin": 2, "XMd": 2, "XMn": 2, "XMnc": 2, "XMpc": 3}
+FINGERS = {"XMin": 2, "XMd": 2, "XMn": 2, "XMnc": 2}
 
 RAIL = 0.48
 WELL_GAP = 1.27
@@ -38,7 +38,7 @@ def transconductor(layout):
 
     # nfet band: cascode and the four mirrors over the vss rail
     w, l = size("XMnc")
-    nc = Row(sheet, edge, 1.4, w, l, "n", ["out", "pull", "out"])
+    nc = Row(sheet, edge, 1.4, w, l, "n", ["out", "pull", "out"], lvt=True)
     w, l = size("XMn")
     mirror = Row(sheet, snap(nc.x2 + 0.27), 0.725, w, l, "n",
                  ["vss", "pull", "vss", "d1", "vss", "d2", "vss", "fold", "vss"], lvt=True)
@@ -123,14 +123,14 @@ def transconductor(layout):
     y_t = snap(tap_y + 0.41 + 0.18 + WELL_GAP + 0.18 + 0.1)
     degen = Row(sheet, snap(center - width / 2), y_t, w, l, "p", nets, lvt=True)
     wb, lb = size("XMb")
-    bump = Row(sheet, snap(degen.x2 + 0.27), y_t, wb, lb, "p", ["tail", None, "vss"], lvt=True)
+    bump = Row(sheet, snap(degen.x2 + 0.27), y_t, wb, lb, "p", ["tail", None, "vss", None, "tail"], lvt=True)
     top = max(degen.y2, bump.y2)
     tail_tap = snap(top + 0.27)
     sheet.tap(degen.x1, tail_tap, bump.x2, tail_tap + 0.41, "n")
     sheet.box("nwell", degen.x1 - 0.18, y_t - 0.18, bump.x2 + 0.18, tail_tap + 0.59)
     sheet.box("psdm", degen.x1 - 0.125, y_t - 0.125, bump.x2 + 0.125, top + 0.125)
     tail_y = tail_tap + 0.205
-    for row, index in ((degen, 2), (degen, 4), (bump, 0)):
+    for row, index in ((degen, 2), (degen, 4), (bump, 0), (bump, 4)):
         row.strap(sheet, index, tail_y)
 
     # gate bars under the row: s1 at both ends, s2 in the middle
@@ -142,8 +142,13 @@ def transconductor(layout):
             degen.strap(sheet, index, pad_y)
     sheet.wire("li", [(degen.sd[0], pad_y), (degen.sd[1], pad_y)], CONT)
     sheet.wire("li", [(degen.sd[5], pad_y), (bump.gate[0], pad_y)], CONT)
-    bump.pad(sheet, 0, pad_y)
-    bump.pad(sheet, 1, pad_y)
+    for index in range(4):
+        bump.pad(sheet, index, pad_y)
+
+    # bump gates cross: s1 on the first and third, joined on li under the pads
+    cross_y = snap(pad_y - 0.45)
+    sheet.wire("li", [(bump.gate[0], pad_y), (bump.gate[0], cross_y), (bump.gate[2], cross_y),
+                      (bump.gate[2], pad_y)], CONT)
 
     # s1 of each input half up to its bar, the two halves joined over the tail tap
     s1_y = snap(pad_y - 0.53)
@@ -165,10 +170,11 @@ def transconductor(layout):
     sheet.wire("met1", [(center, tap_y + 0.205), (center, pad_y)], SIGNAL)
     s2_y = snap(s1_y - 0.45)
     sheet.via(center, s2_y)
-    sheet.via(bump.gate[1], s2_y)
-    sheet.mcon(bump.gate[1], pad_y)
-    sheet.wire("met2", [(center, s2_y), (bump.gate[1], s2_y)], SIGNAL)
-    sheet.wire("met1", [(bump.gate[1], s2_y), (bump.gate[1], pad_y)], SIGNAL)
+    sheet.wire("met2", [(center, s2_y), (bump.gate[3], s2_y)], SIGNAL)
+    for index in (1, 3):
+        sheet.via(bump.gate[index], s2_y)
+        sheet.mcon(bump.gate[index], pad_y)
+        sheet.wire("met1", [(bump.gate[index], s2_y), (bump.gate[index], pad_y)], SIGNAL)
 
     # cascode bias nfets right of the pair
     x = snap(right.x2 + 0.27 + 0.41 + 0.18 + 0.34 + 1.0)
@@ -200,11 +206,11 @@ def transconductor(layout):
     w6, l6 = size("XMpcd")
     w, l = size("XMp3")
     y6 = snap(tail_tap + 0.41 + 0.18 + WELL_GAP + 0.18 + 0.25)
-    p3_x = snap(edge + 0.58 + 3 * size("XMpc")[1] + 2 * 0.28 + 0.27)
+    p3_x = snap(edge + 0.58 + size("XMpc")[1] + 0.27)
     pcd = Row(sheet, p3_x, y6, w6, l6, "p", ["pcas", "vdda"])
     y5 = snap(pcd.y2 + 0.13 + 0.21 + 0.455)
     wc, lc = size("XMpc")
-    pc = Row(sheet, edge, y5, wc, lc, "p", ["out", "push", "out", "push"])
+    pc = Row(sheet, edge, y5, wc, lc, "p", ["out", "push"], lvt=True)
     p3 = Row(sheet, p3_x, y5, w, l, "p", ["push", "vdda", "fold"])
     column1 = snap(edge + 0.15 + lt + 0.28)
     ncs = Row(sheet, snap(column1 - 0.15), y5, *size("XMncs"), "p", ["ncas", "vdda"])
@@ -270,25 +276,18 @@ def transconductor(layout):
     sheet.wire("met2", [(x, rows[0].middle), (x, between), (center, between), (center, tail_y)], SUPPLY)
 
     # push between the cascode and the fold mirror
-    sheet.mcon(pc.sd[1], pc.middle)
-    sheet.mcon(pc.sd[3], pc.middle)
-    sheet.wire("met1", [(pc.sd[1], pc.middle), (pc.sd[3], pc.middle)], SIGNAL)
-    sheet.box("li", pc.sd[3], pc.middle - CONT / 2, p3.sd[0], pc.middle + CONT / 2)
+    sheet.box("li", pc.sd[1], pc.middle - CONT / 2, p3.sd[0], pc.middle + CONT / 2)
 
-    # out: joined over the cascode pfets, down the left edge on met2
-    pc_out = snap(pc.y2 + 0.3)
-    pc.strap(sheet, 0, pc_out)
-    pc.strap(sheet, 2, pc_out)
-    sheet.wire("li", [(pc.sd[0], pc_out), (pc.sd[2], pc_out)], CONT)
+    # out: down the left edge on met2
     sheet.stack(nc.sd[0], out_y)
     sheet.stack(pc.sd[0], pc.middle)
     sheet.wire("met2", [(nc.sd[0], out_y), (pc.sd[0], pc.middle)], SIGNAL)
     sheet.pin("out", nc.sd[0], snap(out_y + 1.0), layer="met2")
 
     # pcas: cascode gates, the diode under them, and the source nfet
-    pcas_y = pc.bar(sheet, range(3), pc.gate[1])
+    pcas_y = pc.bar(sheet, [0], pc.gate[0])
     pcd.strap(sheet, 0, pcas_y)
-    sheet.wire("li", [(pc.gate[1], pcas_y), (pcd.sd[0], pcas_y)], CONT)
+    sheet.wire("li", [(pc.gate[0], pcas_y), (pcd.sd[0], pcas_y)], CONT)
     diode_y = pcd.bar(sheet, [0], pcd.gate[0])
     pcd.strap(sheet, 0, diode_y)
     sheet.wire("li", [(pcd.sd[0], diode_y), (pcd.gate[0], diode_y)], CONT)

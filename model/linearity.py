@@ -135,6 +135,16 @@ def analyse(record, low_end=LOW_END, high_end=HIGH_END):
     }
 
 
+def ideal_figures(currents, reference=250e-12, lsb=math.log(1000) / 222):
+    """The analysis of an ideal converter, code = floor(ln(I / reference) / lsb), over a list of
+    (direction, amps): the DNL and INL that the sampling of that ramp alone leaves."""
+    lines = []
+    for direction, amps in currents:
+        code = min(max(math.floor(math.log(amps / reference) / lsb), 0), 255)
+        lines.append(f"{direction} {amps:.9e} {code}")
+    return analyse(lines)
+
+
 def write_table(result, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -28,12 +28,14 @@ module logmap_model (
   );
 
   // parameters
-  real vaz, c_integrate, c_az, c_vp, c_in_node, c_ref_node, tau_gm, noise_rms;
+  real vaz, c_integrate, c_az, c_vp, c_in_node, c_ref_node, tau_gm, noise_rms, noise_cmp_rms, full_vd;
   real vbe_ln_start, vbe_ln_step, u_start, u_step;
-  real vbe[], swing[], curve[], delay_slope[], delay_time[];
+  real vbe[], common[], swing[], curve[], delay_slope[], delay_time[];
   real hold_first[], low_first[], high_first[], ref_first[];
   real hold_steady[], low_steady[], high_steady[], ref_steady[];
-  int  u_count, swing_count;
+  real hold_first_full[], low_first_full[], high_first_full[], ref_first_full[];
+  real hold_steady_full[], low_steady_full[], high_steady_full[], ref_steady_full[];
+  int  u_count, swing_count, common_count;
 
   function automatic void fail(input string what);
     $fatal(1, "logmap_model: %s", what);
@@ -62,9 +64,12 @@ module logmap_model (
     real value;
     string seen[$];
     string required[$] = '{"vaz", "c_integrate", "c_az", "c_vp", "c_in_node", "c_ref_node", "tau_gm",
-                           "noise_rms", "vbe_ln_start", "vbe_ln_step", "vbe", "u_start", "u_step", "swing",
-                           "curve", "delay_slope", "delay_time", "hold_first", "low_first", "high_first",
-                           "ref_first", "hold_steady", "low_steady", "high_steady", "ref_steady"};
+                           "noise_rms", "noise_cmp_rms", "full_vd", "vbe_ln_start", "vbe_ln_step", "vbe",
+                           "u_start", "u_step", "common", "swing", "curve", "delay_slope", "delay_time",
+                           "hold_first", "low_first", "high_first", "ref_first",
+                           "hold_steady", "low_steady", "high_steady", "ref_steady",
+                           "hold_first_full", "low_first_full", "high_first_full", "ref_first_full",
+                           "hold_steady_full", "low_steady_full", "high_steady_full", "ref_steady_full"};
 
     fd = $fopen(file, "r");
     if (fd == 0)
@@ -87,6 +92,10 @@ module logmap_model (
       if (name == "vbe") begin
         read_table(fd, name);
         vbe = new[values.size()](values);
+      end
+      else if (name == "common") begin
+        read_table(fd, name);
+        common = new[values.size()](values);
       end
       else if (name == "swing") begin
         read_table(fd, name);
@@ -136,6 +145,38 @@ module logmap_model (
         read_table(fd, name);
         ref_steady = new[values.size()](values);
       end
+      else if (name == "hold_first_full") begin
+        read_table(fd, name);
+        hold_first_full = new[values.size()](values);
+      end
+      else if (name == "hold_steady_full") begin
+        read_table(fd, name);
+        hold_steady_full = new[values.size()](values);
+      end
+      else if (name == "low_first_full") begin
+        read_table(fd, name);
+        low_first_full = new[values.size()](values);
+      end
+      else if (name == "low_steady_full") begin
+        read_table(fd, name);
+        low_steady_full = new[values.size()](values);
+      end
+      else if (name == "high_first_full") begin
+        read_table(fd, name);
+        high_first_full = new[values.size()](values);
+      end
+      else if (name == "high_steady_full") begin
+        read_table(fd, name);
+        high_steady_full = new[values.size()](values);
+      end
+      else if (name == "ref_first_full") begin
+        read_table(fd, name);
+        ref_first_full = new[values.size()](values);
+      end
+      else if (name == "ref_steady_full") begin
+        read_table(fd, name);
+        ref_steady_full = new[values.size()](values);
+      end
       else begin
         status = $fscanf(fd, "%f", value);
         if (status != 1 || value != value)
@@ -148,6 +189,8 @@ module logmap_model (
         else if (name == "c_ref_node") c_ref_node = value;
         else if (name == "tau_gm") tau_gm = value;
         else if (name == "noise_rms") noise_rms = value;
+        else if (name == "noise_cmp_rms") noise_cmp_rms = value;
+        else if (name == "full_vd") full_vd = value;
         else if (name == "vbe_ln_start") vbe_ln_start = value;
         else if (name == "vbe_ln_step") vbe_ln_step = value;
         else if (name == "u_start") u_start = value;
@@ -169,8 +212,10 @@ module logmap_model (
     // sizes and ranges
     if (c_integrate <= 0 || c_az <= 0 || c_vp < 0 || c_in_node <= 0 || c_ref_node <= 0)
       fail("capacitances must be positive");
-    if (tau_gm < 0 || noise_rms < 0 || vbe_ln_step <= 0 || u_step <= 0)
-      fail("tau_gm, noise_rms and the grid steps must not be negative");
+    if (tau_gm < 0 || noise_rms < 0 || noise_cmp_rms < 0 || vbe_ln_step <= 0 || u_step <= 0)
+      fail("tau_gm, the noise and the grid steps must not be negative");
+    if (full_vd <= 0)
+      fail("full_vd must be positive");
     if (vbe.size() < 2)
       fail("vbe needs two points or more");
     for (int index = 1; index < vbe.size(); index++)
@@ -179,10 +224,15 @@ module logmap_model (
     for (int index = 1; index < swing.size(); index++)
       if (swing[index] <= swing[index - 1])
         fail("swing must rise");
+    for (int index = 1; index < common.size(); index++)
+      if (common[index] <= common[index - 1])
+        fail("common must rise");
     swing_count = swing.size();
-    if (swing_count < 2 || curve.size() % swing_count != 0 || curve.size() / swing_count < 2)
-      fail("curve must hold two swings or more and a row of two points or more for each");
-    u_count = curve.size() / swing.size();
+    common_count = common.size();
+    if (common_count < 2 || swing_count < 2 || curve.size() % (swing_count * common_count) != 0 ||
+        curve.size() / (swing_count * common_count) < 2)
+      fail("curve must hold two levels or more of common and of swing, and a row of two points or more for each");
+    u_count = curve.size() / (swing_count * common_count);
     if (delay_slope.size() != delay_time.size() || delay_slope.size() < 1)
       fail("delay_slope and delay_time must have the same length");
     for (int index = 0; index < delay_slope.size(); index++)
@@ -195,6 +245,11 @@ module logmap_model (
       fail("low and high tables need 64 clocks");
     if (ref_first.size() != REF_CLOCKS || ref_steady.size() != REF_CLOCKS)
       fail("ref tables need 255 clocks");
+    if (hold_first_full.size() != HOLD_CLOCKS || hold_steady_full.size() != HOLD_CLOCKS ||
+        low_first_full.size() != HALF_CLOCKS || low_steady_full.size() != HALF_CLOCKS ||
+        high_first_full.size() != HALF_CLOCKS || high_steady_full.size() != HALF_CLOCKS ||
+        ref_first_full.size() != REF_CLOCKS || ref_steady_full.size() != REF_CLOCKS)
+      fail("full-scale step tables need 2, 64, 64 and 255 clocks");
   endtask
 
   // diode
@@ -227,11 +282,35 @@ module logmap_model (
 
   // transconductor
   int swing_index = 0;
+  int common_index = 0;
 
-  // output current into vo1 at input u and y = vo1 - vaz
-  function real output_current(input real u, input real y);
-    real position, share, low, high, upper_low, upper_high;
-    int index, base;
+  // look-ups outside the measured table, and the highest vo1 reached
+  localparam real TABLE_MARGIN = 1e-6;
+  int outside = 0;
+  real peak_y = -1.0e9;
+
+  // bilinear in u and y on one level of common
+  function real plane(input int level, input int index, input real position, input real share);
+    real low, high, upper_low, upper_high;
+    int base;
+    base = (level * swing_count + swing_index) * u_count + index;
+    low = curve[base];
+    high = curve[base + 1];
+    upper_low = curve[base + u_count];
+    upper_high = curve[base + u_count + 1];
+    low = low + position * (high - low);
+    return low + share * (upper_low + position * (upper_high - upper_low) - low);
+  endfunction
+
+  // output current into vo1 at input u, y = vo1 - vaz and vp's level cm above vref
+  function real output_current(input real u, input real y, input real cm);
+    real position, share, weight, u_end;
+    int index;
+    u_end = u_start + (u_count - 1) * u_step;
+    if (u < u_start - TABLE_MARGIN || u > u_end + TABLE_MARGIN ||
+        y < swing[0] - TABLE_MARGIN || y > swing[swing_count - 1] + TABLE_MARGIN ||
+        cm < common[0] - TABLE_MARGIN || cm > common[common_count - 1] + TABLE_MARGIN)
+      outside++;
     position = (u - u_start) / u_step;
     if (position < 0) position = 0;
     if (position > u_count - 1) position = u_count - 1;
@@ -245,13 +324,15 @@ module logmap_model (
     share = (y - swing[swing_index]) / (swing[swing_index + 1] - swing[swing_index]);
     if (share < 0) share = 0;
     if (share > 1) share = 1;
-    base = swing_index * u_count + index;
-    low = curve[base];
-    high = curve[base + 1];
-    upper_low = curve[base + u_count];
-    upper_high = curve[base + u_count + 1];
-    low = low + position * (high - low);
-    return low + share * (upper_low + position * (upper_high - upper_low) - low);
+    while (common_index > 0 && cm < common[common_index])
+      common_index--;
+    while (common_index < common_count - 2 && cm > common[common_index + 1])
+      common_index++;
+    weight = (cm - common[common_index]) / (common[common_index + 1] - common[common_index]);
+    if (weight < 0) weight = 0;
+    if (weight > 1) weight = 1;
+    return (1.0 - weight) * plane(common_index, index, position, share)
+           + weight * plane(common_index + 1, index, position, share);
   endfunction
 
   // comparator
@@ -302,28 +383,37 @@ module logmap_model (
 
   localparam logic [1:0] HOLD = 2'd0, LOW = 2'd1, HIGH = 2'd2, REF = 2'd3;
 
+  function real blend(input real base, input real full, input real scale);
+    return base + scale * (full - base);
+  endfunction
+
+  // The tables are taken at equal currents and at 350 nA; between them the step is linear in V_d,
+  // because the extra charge that the mux and the diode nodes move grows with V_d.
   function real delivered(input real mid_ns);
     int clock;
     bit first;
+    real scale;
     clock = $floor((mid_ns - phase_ns) / clock_ns);
     if (clock < 0) clock = 0;
     first = frames <= 1;
+    scale = vd / full_vd;
     case (phase)
       LOW: begin
         if (clock > HALF_CLOCKS - 1) clock = HALF_CLOCKS - 1;
-        return first ? low_first[clock] : low_steady[clock];
+        return first ? blend(low_first[clock], low_first_full[clock], scale) : blend(low_steady[clock], low_steady_full[clock], scale);
       end
       HIGH: begin
         if (clock > HALF_CLOCKS - 1) clock = HALF_CLOCKS - 1;
-        return first ? high_first[clock] : high_steady[clock];
+        return first ? blend(high_first[clock], high_first_full[clock], scale) : blend(high_steady[clock], high_steady_full[clock], scale);
       end
       REF: begin
         if (clock > REF_CLOCKS - 1) clock = REF_CLOCKS - 1;
-        return first ? ref_first[clock] : ref_steady[clock];
+        return first ? blend(ref_first[clock], ref_first_full[clock], scale) : blend(ref_steady[clock], ref_steady_full[clock], scale);
       end
       default: begin
         if (clock > HOLD_CLOCKS - 1) clock = HOLD_CLOCKS - 1;
-        return hold_first_frame ? hold_first[clock] : hold_steady[clock];
+        return hold_first_frame ? blend(hold_first[clock], hold_first_full[clock], scale)
+                                : blend(hold_steady[clock], hold_steady_full[clock], scale);
       end
     endcase
   endfunction
@@ -350,7 +440,7 @@ module logmap_model (
   // one piece of time with the controls held
   task integrate(input real from_ns, input real to_ns);
     real h, mid_ns, u, target, decay, charge, capacitance, y_new, crossing_ns, slope;
-    real tau_in, tau_ref;
+    real tau_in, tau_ref, in_mid, ref_mid;
     h = (to_ns - from_ns) * 1e-9;
     if (h <= 0)
       return;
@@ -367,8 +457,10 @@ module logmap_model (
     tau_in = (c_in_node + (was_sel ? c_vp : 0.0)) * slope_in / iin;
     tau_ref = (c_ref_node + (was_sel ? 0.0 : c_vp)) * slope_ref / iref;
 
-    u = input_volts(mid_ns, y, relax(offset_in, slope_in, tau_in, h / 2), relax(offset_ref, slope_ref, tau_ref, h / 2));
-    target = output_current(u, y);
+    in_mid = relax(offset_in, slope_in, tau_in, h / 2);
+    ref_mid = relax(offset_ref, slope_ref, tau_ref, h / 2);
+    u = input_volts(mid_ns, y, in_mid, ref_mid);
+    target = output_current(u, y, was_sel ? vd + in_mid : ref_mid);
     offset_in = relax(offset_in, slope_in, tau_in, h);
     offset_ref = relax(offset_ref, slope_ref, tau_ref, h);
 
@@ -401,16 +493,26 @@ module logmap_model (
     end
     y = y_new;
     vo1 = vaz + y;
+    if (y > peak_y)
+      peak_y = y;
   endtask
 
   // where vo1 will cross the comparator's level within the next clock, from its present slope
   task predict;
     real slope, crossing_ns;
-    if (!was_enabled || !was_on || y <= threshold || cmp === 1'b1)
+    // Trips are predicted in de-integration only. At the opening of az_cmp vo1 can sit a few
+    // microvolts above the level with a slope of picoamperes, which a comparator of finite gain
+    // does not resolve within a clock; elsewhere integrate() finds a crossing at each update.
+    if (!was_enabled || !was_on || !was_ref || y <= threshold || cmp === 1'b1)
       return;
     slope = -current / (was_az ? c_integrate + c_az : c_integrate);
-    if (slope <= 0)
+
+    // a trip predicted at an earlier edge is withdrawn once vo1 turns upward
+    if (slope <= 0) begin
+      if (pending_ns >= 0)
+        schedule_cmp(-1.0, 1'b0);
       return;
+    end
     crossing_ns = $realtime + (y - threshold) / slope * 1e9;
     if (crossing_ns < $realtime + 1.5 * clock_ns)
       schedule_cmp(crossing_ns + trip_delay(slope) * 1e9, 1'b1);
@@ -453,7 +555,7 @@ module logmap_model (
       phase_ns = $realtime - HOLD_CLOCKS * clock_ns;
     end
     if (was_az_cmp && az_cmp !== 1'b1)
-      threshold = y;
+      threshold = y + noise_cmp_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     enabled = pd_n === 1'b1 && az_cmp === 1'b0 && clamp === 1'b0;
     if (was_enabled && !enabled)

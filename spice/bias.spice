@@ -15,17 +15,20 @@ XMm2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd
 XMm3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMm4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pfet reference, four units (10 nA), four more while boost is high
-* Four units put the auto-zero loop's time constant near 22 clocks, so every
-* frame's auto-zero settles at this bias; the boost is used at wake only.
-* Eight units settle faster but bend the transconductor's curve, and the
-* 11.1 nA code then moved 6 LSB from 0 to 70 C at ss in the DC check.
+* pfet reference, six units (15 nA), four more while boost is high
+* Six units put the auto-zero loop's time constant near 22 clocks at slow,
+* 0 C, so the auto-zero after an over-range frame settles to 0.12 mV; four
+* units left 0.49 mV and read 4 LSB low after 1 uA (Auto-zero after an
+* over-range frame). The boost is used at wake only. Eight units bent the
+* earlier transconductor's curve (11.1 nA code 6 LSB from 0 to 70 C at ss).
 * Only pbias is boosted. The ladder hangs on nbias, because a boosted ladder
 * would step the plate by U_T ln 2 as the boost ends.
 XMn1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn3 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn4 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn9 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn10 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn5 b5 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn6 b6 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn7 b7 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,8 +73,27 @@ XMlus8 pladder pre lu8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 * ladder currents, I0 = 5 nA with ratios 1/14, 1, 7 and 14
 * lad_ref sets the de-integration step, so its ratio to lad_zero is the gain
 XMlz lad_zero pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlref lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7
-XMlhi lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14
+XMlref1 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref2 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref3 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref4 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref5 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref6 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlref7 lad_ref pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi1 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi2 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi3 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi4 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi5 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi6 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi7 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi8 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi9 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi10 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi11 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi12 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi13 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlhi14 lad_high pladder vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lad_low divides one nfet unit by seven pfet units, so I0 / I_low is 14 in
 * equal devices; a stack of seven long pfets gave 6.3

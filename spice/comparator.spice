@@ -12,7 +12,7 @@ XMnor4 nor_mid1 pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.121
 XMnor5 nor_mid2 az_cmp nor_mid1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnor6 en clamp nor_mid2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ota tail, four pfet units (10 nA)
+* ota tail, four pfet units of 7.5 nA (30 nA)
 * A pfet pair keeps the tail in saturation with cin near 0.4 V, the level
 * that leaves room for vo1 to swing 0.6 V either way at 1.62 V.
 XMtail1 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -5,6 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import biasing
+import convert
 import converter
 
 VDDD = 1.8
@@ -142,6 +144,105 @@ class Header(unittest.TestCase):
         for temp in (None, 0):
             with self.subTest(temp=temp), self.assertRaises(converter.RunError):
                 converter.header_lines(missing, temp=temp)
+
+
+class Frame(unittest.TestCase):
+    def test_phases_fill_the_frame(self):
+        self.assertEqual(sum(clocks for _, clocks in converter.PHASES), converter.FRAME_CLOCKS)
+
+    def test_known_edges(self):
+        self.assertEqual(converter.frame_start(1), 514)
+        self.assertEqual(converter.phase("low"), (514, 578))
+        self.assertEqual(converter.phase("high"), (578, 642))
+        self.assertEqual(converter.phase("deintegrate"), (642, 898))
+        self.assertEqual(converter.phase("autozero"), (898, 1026))
+        self.assertEqual(converter.code_clock(1), 899)
+        self.assertEqual(converter.code_clock(2), 1411)
+        self.assertEqual(converter.phase("high", 3), (1602, 1666))
+
+    def test_first_edge_follows_enable(self):
+        self.assertAlmostEqual(converter.edge(1), 25e-6, places=12)
+        self.assertAlmostEqual(converter.edge(899), 25e-6 + 898 * converter.CLOCK, places=12)
+        self.assertLess(converter.ENABLE_AT, converter.edge(1))
+        self.assertGreater(converter.ENABLE_AT, converter.edge(0))
+
+    def test_step_and_read_sit_between_loads(self):
+        for frame in (1, 2, 5):
+            load = converter.edge(converter.code_clock(frame))
+            self.assertLess(load, converter.step_time(frame))
+            self.assertLess(converter.step_time(frame), converter.read_time(frame))
+            self.assertLess(converter.read_time(frame), converter.edge(converter.phase("autozero", frame)[1]))
+
+    def test_unknown_phase_or_frame_is_refused(self):
+        with self.assertRaises(ValueError):
+            converter.phase("hold")
+        with self.assertRaises(ValueError):
+            converter.frame_start(0)
+
+
+class Steps(unittest.TestCase):
+    def test_bias_steps(self):
+        lines = converter.stimulus(1.8, 1.8, {"iin": 1e-9, "iref": 250e-12, "ibias": 10e-9},
+                                   bias_steps=[(3e-3, 7e-9)])
+        source = next(line for line in lines if line.startswith("Iibias "))
+        self.assertIn("0.003 1e-08 0.003000005 7e-09", source)
+
+    def test_steps_out_of_order_are_refused(self):
+        with self.assertRaises(ValueError):
+            converter.stepped(1e-9, [(3e-3, 2e-9), (2e-3, 3e-9)])
+
+
+class Tail(unittest.TestCase):
+    def test_window_is_the_second_half_of_integration(self):
+        self.assertAlmostEqual(convert.TAIL_FROM, converter.edge(578), places=12)
+        self.assertAlmostEqual(convert.TAIL_TO, converter.edge(642), places=12)
+        self.assertAlmostEqual(convert.TAIL_FROM, 3.63125e-3, places=12)
+        self.assertAlmostEqual(convert.TAIL_TO - convert.TAIL_FROM, 0.4e-3, places=12)
+
+    def test_thermal_voltage(self):
+        self.assertAlmostEqual(convert.thermal_voltage(27), 25.865e-3, places=6)
+        self.assertAlmostEqual(convert.thermal_voltage(0), 23.538e-3, places=6)
+
+    def test_tail_in_ut(self):
+        # 93 mV at 0 C is 3.95 U_T, and the same voltage at 70 C is 3.15 U_T
+        self.assertAlmostEqual(convert.tail_in_ut(0.093, 0), 3.951, places=3)
+        self.assertAlmostEqual(convert.tail_in_ut(0.093, 70), 3.145, places=3)
+
+    def test_impossible_temperature_is_refused(self):
+        with self.assertRaises(ValueError):
+            convert.tail_in_ut(0.093, -300)
+
+
+class BiasFrames(unittest.TestCase):
+    def test_each_bias_is_read_in_its_second_frame(self):
+        steps, reads = biasing.schedule()
+        times = dict(reads)
+        self.assertEqual([amps for _, amps in steps], [7e-9, 13e-9])
+        self.assertAlmostEqual(times["nominal"], converter.read_time(2), places=12)
+        self.assertAlmostEqual(times["low"], converter.read_time(4), places=12)
+        self.assertAlmostEqual(times["high"], converter.read_time(6), places=12)
+        self.assertAlmostEqual(steps[0][0], converter.step_time(2), places=12)
+        self.assertAlmostEqual(steps[1][0], converter.step_time(4), places=12)
+
+    def test_steps_fall_in_auto_zero_after_the_load(self):
+        steps, _ = biasing.schedule()
+        for time, _ in steps:
+            frame = next(f for f in range(1, 10) if converter.edge(converter.code_clock(f)) < time
+                         < converter.edge(converter.frame_start(f + 1)))
+            self.assertIn(frame, (2, 4))
+
+    def test_shift_in_both_directions(self):
+        results = {"nominal": (120, 0), "low_after_step": (122, 0), "low": (121, 0),
+                   "high_after_step": (117, 0), "high": (118, 0)}
+        self.assertEqual(biasing.bias_codes(results)[1:], (2, 1))
+        results["low"], results["high"] = (118, 0), (121, 0)
+        self.assertEqual(biasing.bias_codes(results)[1:], (2, 4))
+
+    def test_over_or_missing_code_is_refused(self):
+        with self.assertRaises(converter.RunError):
+            biasing.bias_codes({"nominal": (120, 0), "low": (255, 1), "high": (118, 0)})
+        with self.assertRaises(converter.RunError):
+            biasing.bias_codes({"nominal": (120, 0), "low": (121, 0)})
 
 
 if __name__ == "__main__":

@@ -61,6 +61,21 @@ class FitError(unittest.TestCase):
             figures.fit_error([0, *CURRENTS[1:]], [11, 69, 127, 185, 243])
 
 
+class FitRms(unittest.TestCase):
+    def test_known_bow(self):
+        # residuals 2.4 at the middle and -0.6 at the other four
+        codes = ideal_codes(11, 77.3)
+        codes[2] += 3
+        self.assertAlmostEqual(figures.fit_rms(CURRENTS, codes), 1.2, places=6)
+
+    def test_exact_logarithm_fits(self):
+        self.assertAlmostEqual(figures.fit_rms(CURRENTS, ideal_codes(11, 77.3)), 0, places=9)
+
+    def test_missing_code_is_refused(self):
+        with self.assertRaises(ValueError):
+            figures.fit_rms(CURRENTS, [11, 69, 127, 185])
+
+
 class WorstDistance(unittest.TestCase):
     def test_either_order(self):
         self.assertEqual(figures.worst_distance([(10, 11), (200, 197)]), 3)

@@ -34,10 +34,10 @@ def printed(text):
 
 class FullScale(unittest.TestCase):
     def test_code_in_range(self):
-        self.assertEqual(printed(log(243)), {"code_350n": 243, "over_350n": 0})
+        self.assertEqual(printed(log(243)), {"code_350n": 243, "over_350n": 0, "transient_cpu_min": 0})
 
     def test_code_past_range(self):
-        self.assertEqual(printed(log(255, over=1)), {"code_350n": 255, "over_350n": 1})
+        self.assertEqual(printed(log(255, over=1)), {"code_350n": 255, "over_350n": 1, "transient_cpu_min": 0})
 
     def test_bit_order(self):
         self.assertEqual(printed(log(0b00000001))["code_350n"], 1)

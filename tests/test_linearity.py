@@ -10,8 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from linearity import analyse
+import model
+from linearity import analyse, ideal_figures
 
 LOW = math.log(350e-12)
 HIGH = math.log(350e-9)
@@ -68,6 +70,23 @@ class IdealConverter(unittest.TestCase):
         self.assertLess(result["inl_lsb"], 0.25)
         self.assertLess(result["dnl_lsb"], 0.3)
         self.assertEqual(result["missing_codes"], 0)
+
+
+class Resolution(unittest.TestCase):
+    # the DNL that the bench's own ramp leaves on an ideal converter, wherever its codes fall on the grid
+    def test_bench_ramp(self):
+        worst = max(ideal_figures(model.ramp(), reference=250e-12 * math.exp(shift * LSB))["dnl_lsb"]
+                    for shift in (0.0, 0.25, 0.5, 0.75))
+        self.assertLess(worst, 0.05)
+        self.assertGreater(worst, 0.0)
+
+    def test_coarse_ramp_misses_the_bound(self):
+        self.assertGreater(ideal_figures(model.ramp(2000))["dnl_lsb"], 0.05)
+
+    def test_ideal_codes(self):
+        result = ideal_figures(model.ramp(1001))
+        self.assertEqual((result["code_low"], result["code_high"]), (CODE_LOW, CODE_HIGH))
+        self.assertAlmostEqual(result["lsb_ln"], LSB, delta=0.02 * LSB)
 
 
 class Bow(unittest.TestCase):

@@ -17,6 +17,8 @@ CASES = ROOT / "tests/cases"
 IDEAL = CASES / "model_parameters_ideal.txt"
 TYPICAL = CASES / "model_parameters_typical.txt"
 SETTING = {"vdd": 1.8, "vddd": 1.8}
+# the model's codes at the five currents that the bench printed with the typical file
+TYPICAL_CODES = [10, 68, 126, 182, 240]
 
 
 class Echoed(unittest.TestCase):
@@ -79,6 +81,251 @@ class Lag(unittest.TestCase):
             model.lag(wave, tables, lambda volts: 2e-7 * volts)
 
 
+def phase_wave(first, steady, marker=None):
+    """vp and vm over power-up and two frames, each phase at its own level; marker adds one
+    clock of -10 mV on vm at (frame, step)."""
+    # samples fall between the phase edges, so that every clock's mean is exact
+    time = numpy.arange(model.CLOCK / 40, model.frame_step(2, 0), model.CLOCK / 20)
+    vp, vm = numpy.zeros_like(time), numpy.zeros_like(time)
+    for frame, levels in ((0, first), (1, steady)):
+        for phase, start, stop in (("low", 0, model.HALF), ("high", model.HALF, 2 * model.HALF),
+                                   ("ref", 2 * model.HALF, 2 * model.HALF + 255)):
+            inside = (time >= model.frame_step(frame, start)) & (time < model.frame_step(frame, stop))
+            vp[inside] += levels[phase][0]
+            vm[inside] += levels[phase][1]
+    if marker:
+        begin = model.frame_step(*marker)
+        vm[(time >= begin) & (time < begin + model.CLOCK)] -= 0.01
+    return {"time": time, "vp": vp, "vm": vm}
+
+
+FIRST = {"low": (0.0, -0.07), "high": (0.02, 0.07), "ref": (0.0, 0.05)}
+STEADY = {"low": (0.0, -0.06), "high": (0.03, 0.075), "ref": (0.0, 0.045)}
+
+
+class Delivered(unittest.TestCase):
+    def test_known_levels(self):
+        tables = model.delivered(phase_wave(FIRST, STEADY))
+        self.assertEqual([len(tables[f"{phase}_first"]) for phase in ("hold", "low", "high", "ref")], [2, 64, 64, 255])
+        for name, levels in (("first", FIRST), ("steady", STEADY)):
+            for phase in ("low", "high", "ref"):
+                vp, vm = levels[phase]
+                numpy.testing.assert_allclose(tables[f"{phase}_{name}"][1:-1], vp - vm, atol=1e-6)
+        numpy.testing.assert_allclose(tables["hold_first"] + tables["hold_steady"], [0.0] * 4, atol=1e-6)
+
+    def test_one_clock_is_placed(self):
+        tables = model.delivered(phase_wave(FIRST, STEADY, marker=(0, 5)))
+        low = numpy.array(tables["low_first"])
+        self.assertAlmostEqual(low[5], 0.08, delta=1e-6)
+        self.assertAlmostEqual(low[4], 0.07, delta=1e-6)
+        self.assertAlmostEqual(low[6], 0.07, delta=1e-6)
+        numpy.testing.assert_allclose(tables["low_steady"][1:-1], 0.06, atol=1e-6)
+
+    def test_marker_in_the_steady_frame(self):
+        tables = model.delivered(phase_wave(FIRST, STEADY, marker=(1, 2 * model.HALF + 100)))
+        self.assertAlmostEqual(tables["ref_steady"][100], -0.035, delta=1e-6)
+        self.assertAlmostEqual(tables["ref_first"][100], -0.05, delta=1e-6)
+
+    def test_level_at_autozero_is_taken_off(self):
+        wave = phase_wave(FIRST, STEADY)
+        wave["vp"] = wave["vp"] + 0.3
+        wave["vm"] = wave["vm"] - 0.2
+        tables = model.delivered(wave)
+        self.assertAlmostEqual(tables["high_first"][10], -0.05, delta=1e-6)
+
+
+def ideal_diode(amps):
+    return 0.026 * numpy.log(numpy.asarray(amps) / 1e-15)
+
+
+CAPACITANCE = {"iin_vp_ref": 1.0e-12, "iref_vp_ref": 1.05e-12, "iin_vp_in": 1.05e-12, "iref_vp_in": 1.0e-12,
+               "integrate": 20e-12, "autozero": 4e-12}
+
+
+class Mux(unittest.TestCase):
+    def time(self):
+        return numpy.arange(model.CLOCK / 40, model.frame_step(2, 0), model.CLOCK / 20)
+
+    def test_no_charge_sharing(self):
+        capacitance = dict(CAPACITANCE, iin_vp_in=CAPACITANCE["iin_vp_ref"])
+        wave, vd = model.mux_wave(self.time(), ideal_diode(model.VBE_CURRENTS), capacitance, 350e-9)
+        self.assertAlmostEqual(vd, 0.026 * math.log(1400), delta=1e-6)
+        tables = model.delivered(wave)
+        numpy.testing.assert_allclose(tables["high_first"], vd, atol=1e-9)
+        numpy.testing.assert_allclose(tables["ref_first"], 0.0, atol=1e-9)
+
+    def test_reference_node_is_lifted_after_the_input_half(self):
+        wave, vd = model.mux_wave(self.time(), ideal_diode(model.VBE_CURRENTS), CAPACITANCE, 350e-9)
+        tables = model.delivered(wave)
+        share = 0.05 / 1.05 * vd
+        self.assertAlmostEqual(tables["ref_first"][0] / share, 1.0, delta=0.1)
+        self.assertGreater(tables["ref_first"][0], tables["ref_first"][40])
+        self.assertGreater(tables["ref_first"][40], 0)
+
+    def test_equal_currents_leave_the_tables(self):
+        wave = phase_wave(FIRST, STEADY)
+        tables = model.residual(wave, ideal_diode(model.VBE_CURRENTS), CAPACITANCE, model.I_REF)
+        self.assertEqual(tables, model.delivered(wave))
+
+
+STATIC_LOG = "\n".join(
+    ["level vaz 0.53", "level vref 0.5", "level vm_az 0.531"]
+    + [f"level {kind}_{plate} {value}" for kind in ("plate", "lad")
+       for plate, value in (("zero", 0.9), ("low", 0.83), ("high", 0.97), ("ref", 0.95))]
+    + [f"vbe {index} {0.4 + 0.004 * index:.4f}" for index in range(len(model.VBE_CURRENTS))]
+    + [f"capacitance {name} {value}" for name, value in CAPACITANCE.items()]) + "\n"
+
+
+class ReadStatic(unittest.TestCase):
+    def test_known_log(self):
+        levels, vbe, capacitance = model.read_static(STATIC_LOG)
+        self.assertEqual(levels["vaz"], 0.53)
+        self.assertEqual(levels["plate_low"], 0.83)
+        self.assertAlmostEqual(vbe[10], 0.44, delta=1e-9)
+        self.assertEqual(len(vbe), len(model.VBE_CURRENTS))
+        self.assertEqual(capacitance["iref_vp_in"], 1.0e-12)
+        self.assertEqual(capacitance["iin_vp_in"], 1.05e-12)
+
+    def test_falling_diode_is_refused(self):
+        with self.assertRaises(model.ModelError):
+            model.read_static(STATIC_LOG.replace("vbe 3 0.4120", "vbe 3 0.3000"))
+
+    def test_missing_level_is_refused(self):
+        with self.assertRaises(model.ModelError):
+            model.read_static(STATIC_LOG.replace("level vref 0.5\n", ""))
+
+
+class ReadCurve(unittest.TestCase):
+    def test_u_and_orientation(self):
+        vaz, vdd = 0.53, 1.8
+        with tempfile.TemporaryDirectory() as folder:
+            for index, swing in enumerate(model.swing_levels(vaz, vdd)):
+                vm = numpy.arange(0.2, 0.8, 0.004)
+                current = 2e-7 * (0.55 - vm)
+                rows = numpy.column_stack([vm, vm, numpy.full_like(vm, vaz + swing), current])
+                numpy.savetxt(Path(folder) / f"curve_{index}.txt", rows, header="v-sweep v(vm) v(vo1) i(vvo1)",
+                              comments="")
+            common, curves = model.read_curve(folder, "common level 0.02\n", vaz, vdd)
+        self.assertEqual(common, 0.02)
+        u, current = curves[0]
+        self.assertTrue(numpy.all(numpy.diff(u) > 0))
+        # u = vp - vm against their auto-zero levels: vm = 0.55 is u = 0.02 + 0.53 - 0.55 = 0
+        self.assertAlmostEqual(float(numpy.interp(0.0, u, current)), 0.0, delta=1e-12)
+        self.assertGreater(current[-1], 0)
+
+    def test_wrong_level_is_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for index in range(len(model.swing_levels(0.53, 1.8))):
+                rows = numpy.column_stack([numpy.arange(3.0)] * 3 + [numpy.zeros(3)])
+                numpy.savetxt(Path(folder) / f"curve_{index}.txt", rows, header="a b c d", comments="")
+            with self.assertRaises(model.ModelError):
+                model.read_curve(folder, "common level 0\n", 0.53, 1.8)
+
+
+class SwingLevels(unittest.TestCase):
+    def test_ends(self):
+        levels = model.swing_levels(0.53, 1.62)
+        self.assertAlmostEqual(levels[0], -0.53)
+        self.assertAlmostEqual(levels[-1], 1.62 - 0.2 - 0.53)
+        self.assertTrue(all(b > a for a, b in zip(levels, levels[1:])))
+
+    def test_low_vaz_keeps_the_table_in_order(self):
+        # at fast, 70 C vaz sits near 0.42 V, above the lowest fixed level of -0.45 V
+        levels = model.swing_levels(0.417, 1.98)
+        self.assertAlmostEqual(levels[0], -0.417)
+        self.assertAlmostEqual(levels[1], -0.25)
+        self.assertIn(0.0, levels)
+        self.assertTrue(all(b > a for a, b in zip(levels, levels[1:])))
+
+    def test_no_room_is_refused(self):
+        with self.assertRaises(model.ModelError):
+            model.swing_levels(0.8, 1.62)
+
+
+class Parameters(unittest.TestCase):
+    def build(self, commons=(0.0, 0.2)):
+        levels = {"vaz": 0.53, "plate_zero": 0.9, "plate_low": 0.83, "plate_high": 0.97, "plate_ref": 0.95}
+        vbe = ideal_diode(model.VBE_CURRENTS)
+        swing = [-0.5, 0.0, 0.5]
+        u = numpy.arange(-0.2, 0.2001, 0.004)
+        curves = [(common, [(u, (1 + common) * (1 + swing_index) * 1e-7 * u) for swing_index in range(3)])
+                  for common in commons]
+        tables = {f"{phase}_{frame}": [value] * count for phase, count, value in
+                  (("hold", 2, 0.0), ("low", 64, 0.07), ("high", 64, -0.07), ("ref", 255, -0.05))
+                  for frame in ("first", "steady")}
+        full = {name: [value + 0.001 for value in values] for name, values in tables.items()}
+        lines, printed = model.parameters((levels, vbe, CAPACITANCE), swing, curves, tables, full, 1e-6,
+                                          [1.0, 2.0], [3e-6, 2e-6], (60e-6, 40e-6), 27.0)
+        parsed = {}
+        for line in lines:
+            fields = line.split()
+            parsed[fields[0]] = [float(value) for value in fields[2:]] if len(fields) > 2 else float(fields[1])
+        return parsed, printed
+
+    def test_scalars(self):
+        parsed, printed = self.build()
+        self.assertEqual(parsed["c_in_node"], 1.0e-12)
+        self.assertEqual(parsed["c_ref_node"], 1.0e-12)
+        self.assertAlmostEqual(parsed["c_vp"], 0.05e-12, delta=1e-18)
+        self.assertEqual(parsed["c_az"], 4e-12)
+        self.assertEqual(parsed["noise_rms"], 60e-6)
+        self.assertEqual(parsed["noise_cmp_rms"], 40e-6)
+        self.assertAlmostEqual(parsed["full_vd"], 0.026 * math.log(1400), delta=1e-6)
+        self.assertAlmostEqual(parsed["u_start"], -0.2, delta=1e-9)
+        self.assertAlmostEqual(parsed["u_step"], 0.004, delta=1e-9)
+        self.assertAlmostEqual(printed["vm_low_dc_mv"], 70.0, delta=1e-6)
+        self.assertAlmostEqual(printed["vn_delivered_mv"], 50.0, delta=1e-6)
+
+    def test_table_order(self):
+        for commons in ((0.0, 0.2), (0.2, 0.0)):
+            parsed, _ = self.build(commons)
+            self.assertEqual(parsed["common"], [0.0, 0.2])
+            curve = numpy.array(parsed["curve"]).reshape(2, 3, -1)
+            # u = +0.2 at the end of each row, common first and swing second
+            self.assertAlmostEqual(curve[0, 0, -1], 0.2e-7, delta=1e-13)
+            self.assertAlmostEqual(curve[0, 2, -1], 0.6e-7, delta=1e-13)
+            self.assertAlmostEqual(curve[1, 0, -1], 1.2 * 0.2e-7, delta=1e-13)
+            self.assertLess(curve[1, 1, 0], 0)
+        self.assertAlmostEqual(parsed["low_first_full"][0], 0.071, delta=1e-9)
+        self.assertAlmostEqual(parsed["low_first"][0], 0.07, delta=1e-9)
+
+    def test_rough_grid_is_refused(self):
+        levels = {"vaz": 0.53, "plate_zero": 0.9, "plate_low": 0.83, "plate_high": 0.97, "plate_ref": 0.95}
+        u = numpy.array([-0.2, -0.1, 0.05, 0.2])
+        curves = [(0.0, [(u, u)] * 3), (0.2, [(u, u)] * 3)]
+        with self.assertRaises(model.ModelError):
+            model.parameters((levels, ideal_diode(model.VBE_CURRENTS), CAPACITANCE), [-0.5, 0.0, 0.5], curves,
+                             {}, {}, 0, [1.0], [1e-6], (0, 0), 27.0)
+
+
+class CodeSequence(unittest.TestCase):
+    def test_steady_before_each_compared_read(self):
+        reads, steps, compared = model.code_sequence()
+        times = dict(reads)
+        self.assertEqual(len(compared), len(model.CURRENTS))
+        self.assertEqual(compared[0], "frame0")
+        self.assertAlmostEqual(times["frame0"], converter.FIRST_READ)
+        for name, amps in zip(compared[1:], model.CURRENTS[1:]):
+            # the current steps in the auto-zero after the last load, before the frame of this code integrates
+            number = int(name[len("frame"):]) + 1
+            self.assertAlmostEqual(times[name], converter.read_time(number))
+            before = [(at, current) for at, current in steps if at < converter.edge(converter.code_clock(number))]
+            self.assertEqual(before[-1][1], amps)
+            self.assertGreater(before[-1][0], converter.edge(converter.code_clock(number - 1)))
+            self.assertLess(before[-1][0], converter.edge(converter.frame_start(number)) - 100 * model.CLOCK)
+        # each step falls in an auto-zero, after the code of the frame before has loaded
+        for at, _ in steps:
+            loads = [converter.edge(converter.code_clock(frame)) for frame in range(1, len(reads) + 1)]
+            self.assertTrue(any(0 < at - load < 4 * model.CLOCK for load in loads))
+
+    def test_model_events_in_order(self):
+        reads, steps, _ = model.code_sequence()
+        events = model.model_sequence(350e-12, reads, steps)
+        self.assertEqual(events[0], ("step", 0.0, 350e-12))
+        self.assertEqual([at for _, at, _ in events], sorted(at for _, at, _ in events))
+        self.assertEqual(sum(kind != "step" for kind, _, _ in events), len(reads))
+
+
 class ComparatorDelays(unittest.TestCase):
     def log(self, delays):
         lines = []
@@ -126,9 +373,17 @@ class Model(unittest.TestCase):
         shutil.rmtree(cls.folder)
 
     def first_codes(self, parameters, currents):
-        lines = model.simulate(self.vvp, parameters, [("first", amps) for amps in currents], self.folder / "first.txt",
-                               first=True)
+        lines, outside, _ = model.simulate(self.vvp, parameters, [("first", amps) for amps in currents],
+                                           self.folder / "first.txt", first=True)
+        self.assertEqual(outside, 0)
         return [int(line[2]) for line in lines]
+
+    def sequence_codes(self, parameters):
+        reads, steps, compared = model.code_sequence()
+        lines, outside, peak = model.simulate(self.vvp, parameters, [], self.folder / "sequence.txt",
+                                              sequence=model.model_sequence(model.CURRENTS[0], reads, steps))
+        codes = dict((line[0], int(line[2])) for line in lines)
+        return [codes[name] for name in compared], outside, peak
 
     def test_ideal_converter(self):
         # code = floor(64 V_d / V_N + delay / clock) with V_d = 26 mV ln(I / 250 pA) and V_N = 50 mV
@@ -137,9 +392,46 @@ class Model(unittest.TestCase):
         self.assertEqual(expected, [46, 83, 123, 199])
         self.assertEqual(self.first_codes(IDEAL, currents), expected)
 
+    def test_ideal_sequence(self):
+        codes, outside, peak = self.sequence_codes(IDEAL)
+        expected = [math.floor(64 * 0.026 * math.log(amps / 250e-12) / 0.05 + 3.2e-6 / model.CLOCK)
+                    for amps in model.CURRENTS]
+        self.assertEqual(codes, expected)
+        self.assertEqual(outside, 0)
+        self.assertTrue(0.3 < peak < 1.0)
+
+    def test_ideal_sweep(self):
+        # every sweep current, in the sweep's own schedule, reads the ideal code of its steady current
+        found, outside, _ = model.sweep_codes(self.vvp, IDEAL, self.folder)
+        expected = [math.floor(64 * 0.026 * math.log(amps / 250e-12) / 0.05 + 3.2e-6 / model.CLOCK)
+                    for amps in model.sweep.currents()]
+        self.assertEqual([amps for amps, _ in found], model.sweep.currents())
+        self.assertEqual([code for _, code in found], expected)
+        self.assertEqual(outside, 0)
+
     def test_typical_codes(self):
-        # the model's first codes that the bench printed with this file
-        self.assertEqual(self.first_codes(TYPICAL, model.CURRENTS), [12, 69, 127, 184, 235])
+        # the model's codes that the bench printed with this file
+        codes, outside, _ = self.sequence_codes(TYPICAL)
+        self.assertEqual(codes, TYPICAL_CODES)
+        self.assertEqual(outside, 0)
+
+    def test_narrow_table_is_counted(self):
+        path = self.edited(lambda text: text.replace("swing 2 -1 1", "swing 2 -0.1 0.1"))
+        lines, outside, _ = model.simulate(self.vvp, path, [("first", 100e-9)], self.folder / "narrow.txt", first=True)
+        self.assertGreater(outside, 0)
+
+    def test_full_scale_tables_act_in_proportion_to_vd(self):
+        # 20 mV more in every high clock at 350 nA reads 64 * 20 / 50 = 25.6 codes lower there
+        def change(text):
+            return "\n".join(line.replace(" -0.07", " -0.09") if line.startswith("high_") and "_full" in line else line
+                             for line in text.splitlines()) + "\n"
+        codes = self.first_codes(self.edited(change), [250e-12 * math.exp(0.188 / 0.026), 1e-9])
+        self.assertEqual(codes[0], self.first_codes(IDEAL, [250e-12 * math.exp(0.188 / 0.026)])[0] - 26)
+
+    def test_comparator_noise_reaches_the_codes(self):
+        noisy = self.edited(lambda text: text.replace("noise_cmp_rms 0", "noise_cmp_rms 0.05"))
+        currents = [1e-9, 3e-9, 10e-9, 30e-9, 100e-9]
+        self.assertNotEqual(self.first_codes(noisy, currents), self.first_codes(IDEAL, currents))
 
     def edited(self, change):
         path = self.folder / "edited.txt"
@@ -164,6 +456,15 @@ class Model(unittest.TestCase):
 
     def test_short_table_is_refused(self):
         self.refused(self.edited(lambda text: text.replace("hold_first 2 0 0", "hold_first 1 0")))
+
+    def test_missing_full_scale_table_is_refused(self):
+        self.refused(self.edited(lambda text: "\n".join(line for line in text.splitlines()
+                                                        if not line.startswith("ref_steady_full")) + "\n"))
+
+    def test_transconductor_noise_reaches_the_codes(self):
+        noisy = self.edited(lambda text: text.replace("noise_rms 0\n", "noise_rms 0.005\n"))
+        currents = [1e-9, 3e-9, 10e-9, 30e-9, 100e-9]
+        self.assertNotEqual(self.first_codes(noisy, currents), self.first_codes(IDEAL, currents))
 
     def test_unknown_parameter_is_refused(self):
         self.refused(self.edited(lambda text: text + "gain 2\n"))

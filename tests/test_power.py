@@ -95,23 +95,28 @@ class RoutedDesign(unittest.TestCase):
 
 class FrameWindow(unittest.TestCase):
     def windows(self):
-        lines = power.frame_measures()
-        offsets = {name: float(offset) for name, offset in
-                   (re.match(r"let (\w+) = t_valid \+ (\S+)$", line).groups() for line in lines if "+" in line)}
-        return lines, offsets
+        found = {}
+        for line in power.frame_measures():
+            name, supply, start, end = re.match(r"meas tran (\w+) avg i\((\w+)\) from=(\S+) to=(\S+)$", line).groups()
+            found[name] = supply, float(start), float(end)
+        return found
 
-    def test_window_lengths(self):
-        _, offsets = self.windows()
-        self.assertAlmostEqual(offsets["autozero_end"], 0.8e-3, places=9)
-        self.assertAlmostEqual(offsets["frame_end"], 3.2e-3, places=9)
+    def test_windows_start_as_auto_zero_does(self):
+        # az closes at edge 898 and the code loads at edge 899
+        windows = self.windows()
+        for name in ("vdda_frame_a", "vddd_frame_a", "vddd_autozero_a"):
+            self.assertAlmostEqual(windows[name][1], converter.edge(898), places=12)
+        self.assertAlmostEqual(windows["vddd_autozero_a"][2] - windows["vddd_autozero_a"][1], 0.8e-3, places=12)
+        self.assertAlmostEqual(windows["vdda_frame_a"][2] - windows["vdda_frame_a"][1], 3.2e-3, places=12)
 
-    def test_each_average_has_its_window(self):
-        lines, _ = self.windows()
-        averages = {line.split()[2]: line for line in lines if line.startswith("meas")}
-        self.assertIn("i(vdda) from=$&frame_start to=$&frame_end", averages["vdda_frame_a"])
-        self.assertIn("i(vddd) from=$&frame_start to=$&frame_end", averages["vddd_frame_a"])
-        self.assertIn("i(vddd) from=$&frame_start to=$&autozero_end", averages["vddd_autozero_a"])
+    def test_each_average_has_its_supply(self):
+        windows = self.windows()
+        self.assertEqual([windows[name][0] for name in ("vdda_frame_a", "vddd_frame_a", "vddd_autozero_a")],
+                         ["vdda", "vddd", "vddd"])
 
+    def test_run_covers_the_frame(self):
+        self.assertGreater(power.STOP, self.windows()["vdda_frame_a"][2])
+        self.assertLess(power.CODE_READ, converter.edge(converter.code_clock(2)))
 
 if __name__ == "__main__":
     unittest.main()

@@ -119,7 +119,7 @@ en is the only reset. It must be held low while vddd ramps up, because the flip-
 | Cell | Area |
 |---|---|
 | analog core (logmap_core) | 5244 um² |
-| bias | 9868 um² |
+| bias | 9915 um² |
 | integrator (C_int, C_az, C_couple, ladder node capacitors) | 24914 um² |
 | level shifter, 11 of them | 11 x 308 um² |
 | total | 43414 um² |
@@ -134,10 +134,10 @@ The project needs ngspice, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the kit
 
 ```
 make        # builds the sequencer for d_cosim, routes it, draws the layout and converts the five test currents at typical
-make test   # unit tests, the sequencer's unit testbench, and signoff run on signoff/logmap_core.toml and signoff/logmap.toml
+make test   # unit tests, the sequencer's unit testbench, and signoff run on signoff/logmap.toml and signoff/logmap_core.toml side by side
 ```
 
-`signoff run` judges each figure against the specification's limits at every corner it lists. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which `make test` prints with the reason for every open row.
+`signoff run` judges each figure against the specification's limits at every corner it lists. `make test` runs the two configurations side by side and prints the drawn core's run (kept in `build/signoff_core.txt`) after the converter's, so each run ends in its own verdict line. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which `make test` prints with the reason for every open row.
 
 The benches of `signoff/logmap.toml`:
 
@@ -145,7 +145,7 @@ The benches of `signoff/logmap.toml`:
 |---|---|
 | convert, tempco, biasing, fullscale, power | whole-converter transients with the sequencer in d_cosim (`benches/converter.py`) |
 | offset, loops, noise, powerdown, comparator | plain ngspice decks |
-| model | block benches for the model's parameters, the real-number model over a ramp of 4000 conversions, and five transistor transients (`doc/model.rst`) |
+| model | block benches for the model's parameters, the real-number model over a ramp of 16000 conversions, and one transistor transient of five frames that the model repeats (`doc/model.rst`) |
 | sequencer | the self-checking testbench around the model (`tests/sequencer/logmap_model_tb.sv`) |
 | reset | the synthesised sequencer in Icarus with the kit's cell models, every input unknown until en is low |
 | flow | the kit's OpenROAD flow on the sequencer, then OpenSTA at its slow and fast corners (`doc/sequencer.rst`) |
@@ -158,7 +158,7 @@ CI (`.ci/run`) installs what is missing, builds everything from source and runs 
 
 CI misses its 30-minute aim by about 46 minutes. Most of it is the spec check of `signoff run signoff/logmap.toml` (3590 s): the converter transients of convert, tempco, biasing, power, fullscale and model, the 40 offset samples, and the model bench's block benches; the three planted faults of that configuration took 877 s, most of it the model bench at three corners under the ladder fault.
 
-Other targets, run once outside CI: `make dc-check` (the DC estimate of the codes, `doc/ratio_dc.rst`), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, `doc/crossings.rst`) and `make offset-200` (200 mismatch samples of the offset bench at slow_cold and fast_hot, `doc/offset_200.rst`). After `make test`, `make plots` draws the datasheet's curves from the sign-off run in `build/signoff` (it needs matplotlib), and `make datasheet RUN='...'` writes that run's table into the datasheet and this README.
+Other targets, run once outside CI: `make dc-check` (the DC estimate of the codes, `doc/ratio_dc.rst`), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, `doc/crossings.rst`) `make offset-200` (200 mismatch samples of the offset bench at slow_cold and fast_hot, `doc/offset_200.rst`) and `make sweep` (steady transistor codes at 25 currents at typical and slow_cold beside the model's, `doc/sweep.rst`). After `make test`, `make plots` draws the datasheet's curves from the sign-off run in `build/signoff` (it needs matplotlib), and `make datasheet RUN='...'` writes that run's table into the datasheet and this README.
 
 ## Documents
 
@@ -170,5 +170,7 @@ Other targets, run once outside CI: `make dc-check` (the DC estimate of the code
 - `doc/layout.rst`: how the blocks are drawn and checked
 - `doc/crossings.rst`: the blocks at the crossings of the specification's ranges
 - `doc/offset_200.rst`: the 200-sample offset run
+- `doc/frame.rst`: the conversion frame's clock counts and where each bench reads
+- `doc/sweep.rst`: the transistor sweep over the range beside the model
 - `doc/time_reversal.rst`: codes with and without Icarus's time-reversal message
 - `doc/failure_*.rst`: design failures met on the way, with cause and fix

@@ -125,7 +125,7 @@ First codes at 11.1 nA and 350 nA with the die at 0 C and 70 C, at each corner's
 | Cell | Area |
 |---|---|
 | analog core (logmap_core) | 5244 um² |
-| bias | 9868 um² |
+| bias | 9915 um² |
 | integrator (C_int, C_az, C_couple, ladder node capacitors) | 24914 um² |
 | level shifter, 11 of them | 11 x 308 um² |
 | total analog | 43414 um² |
