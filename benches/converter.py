@@ -280,7 +280,8 @@ def has_error(log):
 def measures(log):
     """Every 'name = value' line that ngspice printed; a name printed twice is an error."""
     found = {}
-    for name, value in re.findall(rf"(?m)^(\w+)\s+=\s+({NUMBER})\b", log):
+    # ngspice leaves no space before '=' once a name is 20 characters or longer
+    for name, value in re.findall(rf"(?m)^(\w+)\s*=\s+({NUMBER})\b", log):
         if name.lower() in found:
             raise RunError(f"{name} was printed twice")
         found[name.lower()] = float(value)

@@ -33,6 +33,6 @@ five units                      236             239              0.25 mV
 six units                       237             238              0.12 mV
 =============================== =============== ================ ==================
 
-The DC check with six units keeps the range fit within 0.68 LSB and the 11.1 nA drift within 0.98 LSB at all nine points, and the tail at 131 mV, 5.55 U_T, at ss, 0 C (DC check of the ratio scheme, line 32 of Attempts on the top of the range). The loops bench (``signoff sim signoff/logmap.toml loops --corner typical,slow_cold,fast_hot``, drawn bias with six units) reads the transconductor's loop at 1238, 1122 and 1346 Hz, a time constant of 20.6 clocks at typical and 22.7 at slow_cold, with 91.3 to 91.4 degrees of phase margin. The bias block was redrawn with the two further units (``scripts/layout_check.sh bias``: Magic DRC 0, KLayout 0, LVS match). On the drawn cells with six units, ``signoff sim signoff/logmap.toml convert`` read a recovery of 1 LSB at slow_cold (237 after 1 uA against a first code of 238, 12 after silence against 12) and at fast_hot (236 against 237, 10 against 10), the tail at 5.534 and 43.2 U_T, and the first code equal to the steady code at both. The model bench met every model row at the three corners (Real-number model of the converter, Results). The CI run holds every row at every corner again.
+The DC check with six units keeps the range fit within 0.68 LSB and the 11.1 nA drift within 0.98 LSB at all nine points, and the tail at 131 mV, 5.55 U_T, at ss, 0 C (DC check of the ratio scheme, line 32 of Attempts on the top of the range). The loops bench (``signoff sim signoff/logmap.toml loops --corner typical,slow_cold,fast_hot``, drawn bias with six units) reads the transconductor's loop at 1238, 1122 and 1346 Hz, a time constant of 20.6 clocks at typical and 22.7 at slow_cold, with 91.3 to 91.4 degrees of phase margin. The bias block was redrawn with the two further units (``scripts/layout_check.sh bias``: Magic DRC 0, KLayout 0, LVS match). On the drawn cells with six units, ``signoff sim signoff/logmap.toml convert`` read a recovery of 1 LSB at slow_cold (237 after 1 uA against a first code of 238, 12 after silence against 12) and at fast_hot (236 against 237, 10 against 10), the tail at 5.534 and 43.2 U_T, and the first code equal to the steady code at both. The model bench met every model row at the three corners (Real-number model of the converter, Results). The CI run of commit 173638a (2026-12-24) read a recovery of 1 LSB and a first code equal to the steady code at all three corners, and the tail at 25.3, 5.53 and 43.2 U_T at typical, slow_cold and fast_hot.
 
 A sequencer that keeps an over-range frame de-integrating into auto-zero until the trip would remove the cause rather than settle it faster; it is not built.

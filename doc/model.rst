@@ -106,7 +106,7 @@ What the model leaves out
 Results
 -------
 
-``signoff sim signoff/logmap.toml model --corner CORNER`` at each corner on the drawn cells, 2026-12-23, on the working tree after commit d51a7f4 with the transconductor of Transconductor at the top of the range, the pfet reference at six units and gmin 1e-15 (attempt 2 of Transient attempts on the top of the range). The CI run gives the same rows again.
+``signoff sim signoff/logmap.toml model --corner CORNER`` at each corner on the drawn cells, 2026-12-23, on the working tree after commit d51a7f4 with the transconductor of Transconductor at the top of the range, the pfet reference at six units and gmin 1e-15 (attempt 2 of Transient attempts on the top of the range). The CI run of commit 173638a (2026-12-24) gave the same model rows at every corner.
 
 ========================================= =========================== =========================== ===========================
 Figure                                    typical                     slow_cold                   fast_hot

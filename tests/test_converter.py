@@ -58,6 +58,16 @@ class ReadCode(unittest.TestCase):
             converter.measures(printed(11) + printed(12))
 
 
+class LongNames(unittest.TestCase):
+    def test_name_without_space_before_equals(self):
+        # as ngspice prints a measure whose name has 20 characters
+        log = "nominal_code0       =  1.800000e+00\nlow_after_step_code0=  2.764285e-09\nhigh_after_step_code0=  1.8e+00\n"
+        values = converter.measures(log)
+        self.assertEqual(values["nominal_code0"], 1.8)
+        self.assertAlmostEqual(values["low_after_step_code0"], 2.764285e-09)
+        self.assertEqual(values["high_after_step_code0"], 1.8)
+
+
 class Stimulus(unittest.TestCase):
     def test_currents_start_at_enable(self):
         lines = converter.stimulus(1.8, 1.8, {"iin": 11.1e-9, "iref": 250e-12, "ibias": 10e-9})
