@@ -1,4 +1,4 @@
-KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_1
+KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1
 RTL = rtl/logmap_cosim.sv rtl/logmap_sequencer.sv
 PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_HOME ?= /opt/orfs/flow

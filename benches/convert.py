@@ -1,5 +1,5 @@
-"""convert bench: the five test currents from enable with a steady second code each, and two
-frames after silence and after 1 uA."""
+"""convert bench: the five test currents from enable with a steady second code each; the 350 pA
+and 350 nA runs go on with a frame of silence and of 1 uA, and a frame back at their current."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,10 +10,11 @@ import figures
 CURRENTS = [350e-12, 1.97e-9, 11.1e-9, 62.2e-9, 350e-9]
 NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
 READS = [("first", converter.read_time(1)), ("second", converter.read_time(2))]
-STEP_AT = converter.step_time(1)
 
-# second frame's current after a first frame at another
-RECOVERY = {"silence": (0.0, 350e-12), "overload": (1e-6, 350e-9)}
+# a frame at the upset current after the steady second code, then a frame back at the run's own
+# current, whose code is held against the run's first code
+RECOVERY = {"silence": (0.0, "350p"), "overload": (1e-6, "350n")}
+RECOVERY_READS = [("upset", converter.read_time(3)), ("recovered", converter.read_time(4))]
 
 # the tail has the least headroom while vp is on the input diode at full scale
 TAIL_FROM, TAIL_TO = (converter.edge(clocks) for clocks in converter.phase("high", 1))
@@ -35,29 +36,36 @@ def tail_measures(setting):
             f"meas tran tail_vsd_min min tail_vsd from={TAIL_FROM:.9g} to={TAIL_TO:.9g}"], ["v(vdda)", f"v({tail})"]
 
 
-def two_codes(setting, name, current):
+def upset_steps(current, upset):
+    """Input steps of a run that goes on after its second code: to the upset current, and back."""
+    return [(converter.step_time(2), upset), (converter.step_time(3), current)]
+
+
+def run_codes(setting, name, current):
+    """Codes of one run: first and second, and where the run carries a recovery, the upset frame's
+    and the one after it."""
     extra, saved = tail_measures(setting) if name == "350n" else ((), ())
-    return converter.codes(setting, setting["folder"] / f"code_{name}", current, READS, extra=extra, saved=saved)
-
-
-def recovered(setting, name, before, after):
-    return converter.codes(setting, setting["folder"] / f"recovery_{name}", before, READS, steps=[(STEP_AT, after)])
+    reads, steps = READS, ()
+    for upset, carrier in RECOVERY.values():
+        if carrier == name:
+            reads, steps = READS + RECOVERY_READS, upset_steps(current, upset)
+    return converter.codes(setting, setting["folder"] / f"code_{name}", current, reads, steps=steps,
+                           extra=extra, saved=saved)
 
 
 def main():
     setting = converter.corner()
 
-    # seven transients, each a process of its own
+    # five transients, each a process of its own; the longest two start first
+    order = sorted(range(len(NAMES)), key=lambda index: not any(NAMES[index] == carrier for _, carrier in RECOVERY.values()))
     with ThreadPoolExecutor(max_workers=converter.workers()) as pool:
-        steady = [pool.submit(two_codes, setting, name, current) for name, current in zip(NAMES, CURRENTS)]
-        seconds = {name: pool.submit(recovered, setting, name, before, after)
-                   for name, (before, after) in RECOVERY.items()}
-        results = [job.result() for job in steady]
-        recoveries = {name: job.result() for name, job in seconds.items()}
+        jobs = {index: pool.submit(run_codes, setting, NAMES[index], CURRENTS[index]) for index in order}
+        results = [jobs[index].result() for index in range(len(NAMES))]
 
-    firsts = [first for ((first, _), _), _, _ in results]
+    firsts = [read[0][0] for read, _, _ in results]
     pairs = []
-    for name, (((first, over), (second, _)), _, _) in zip(NAMES, results):
+    for name, (read, _, _) in zip(NAMES, results):
+        (first, over), (second, _) = read[:2]
         print(f"code_{name} = {first}")
         print(f"over_{name} = {over}")
         print(f"second_code_{name} = {second}")
@@ -65,11 +73,12 @@ def main():
     times = {name: elapsed for name, (_, elapsed, _) in zip(NAMES, results)}
 
     recovery_pairs = []
-    for name, (before, after) in RECOVERY.items():
-        ((first, _), (second, _)), _, _ = recoveries[name]
-        recovery_pairs.append((second, firsts[CURRENTS.index(after)]))
-        print(f"{name}_first_code = {first}")
-        print(f"{name}_second_code = {second}")
+    for name, (_, carrier) in RECOVERY.items():
+        read, _, _ = results[NAMES.index(carrier)]
+        (upset, _), (recovered, _) = read[2:4]
+        recovery_pairs.append((recovered, firsts[NAMES.index(carrier)]))
+        print(f"{name}_first_code = {upset}")
+        print(f"{name}_second_code = {recovered}")
     print(f"min_step_lsb = {figures.min_step(firsts)}")
     print(f"fit_error_lsb = {figures.fit_error(CURRENTS, firsts):.3f}")
     print(f"first_code_ms = {max(times['350p'], times['350n']) * 1e3:.4f}")

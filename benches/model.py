@@ -43,6 +43,8 @@ CONTROLS = ["pd_n", "pre", "boost", "az", "az_cmp", "sel_in", "plate_zero", "pla
 # block bench grids
 CURVE_STEP = 4e-3
 U_LOW = -0.35
+# below vo1's top level by this much, so that auto-zero from any vo1 in the table stays in it
+U_BELOW_TOP = 0.05
 U_ABOVE_VAZ = 0.05
 SWING = [-0.45, -0.25, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
 HEADROOM = 0.2
@@ -195,6 +197,13 @@ def swing_levels(vaz, vdd):
     return [-vaz] + fixed + upper
 
 
+def u_low(vaz, vdd):
+    """Lowest input of the transconductor's table. In auto-zero the input is vp less vo1, so after
+    a frame over the range, with vo1 high, it reaches below the table's top level of vo1."""
+    top = swing_levels(vaz, vdd)[-1]
+    return min(U_LOW, -top - U_BELOW_TOP)
+
+
 def curve_deck(setting, vaz, amps):
     """The transconductor's output current into vo1 against u, at each level of vo1, with vp on the
     input diode at amps, so that vp's level is that of a conversion at that current."""
@@ -206,9 +215,10 @@ def curve_deck(setting, vaz, amps):
     lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", f"Vvm vm_source 0 {vaz:.6f}", ".control", "set wr_singlescale",
               "set wr_vecnames", "op", "let common = v(iin) - v(iref)", "set common = $&common", "echo common level $common"]
     high = vaz + U_ABOVE_VAZ
+    low = u_low(vaz, vdd)
     for index, swing in enumerate(swing_levels(vaz, vdd)):
         lines += [f"alter vvo1 dc = {vaz + swing:.6f}",
-                  f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = {vaz:.6f} + $common - ({U_LOW}) + {CURVE_STEP / 2:g}",
+                  f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = {vaz:.6f} + $common - ({low:.6f}) + {CURVE_STEP / 2:g}",
                   f"dc vvm $&low $&high {CURVE_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -594,6 +604,9 @@ module model_bench;
 
   task report;
     $display("model_outside %0d", dut.outside);
+    $display("model_outside_u %0d %.6f %.6f", dut.outside_u, dut.outside_u_low, dut.outside_u_high);
+    $display("model_outside_swing %0d %.6f", dut.outside_swing, dut.outside_swing_high);
+    $display("model_outside_common %0d %.6f %.6f", dut.outside_common, dut.outside_common_low, dut.outside_common_high);
     $display("model_peak_vo1 %.6f", dut.peak_y);
   endtask
 
@@ -722,9 +735,19 @@ def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequ
         raise ModelError(f"the model gave {len(lines)} codes for {expected} reads")
     outside = re.search(r"(?m)^model_outside (\d+)$", output)
     peak = re.search(rf"(?m)^model_peak_vo1 ({NUMBER})$", output)
-    if not outside or not peak:
+    if not outside or not peak or not all(re.search(rf"(?m)^model_outside_{name} \d+( {NUMBER})+$", output)
+                                          for name in ("u", "swing", "common")):
         raise ModelError("the model did not report its table look-ups")
     return lines, int(outside.group(1)), float(peak.group(1))
+
+
+def outside_report(folder):
+    """Which of the table's inputs the model's runs in a folder left, and how far, from their logs."""
+    found = []
+    for log in sorted(Path(folder).glob("*.log")):
+        for line in re.findall(r"(?m)^model_outside_\w+ [1-9]\d*.*$", log.read_text()):
+            found.append(f"{log.stem}: {line[len('model_outside_'):]}")
+    return "; ".join(found) or "no run's log names the input"
 
 
 def code_sequence(currents=CURRENTS, held=HELD_FRAMES):
@@ -874,7 +897,7 @@ def main():
     print(f"ramp_conversions = {figures['conversions']}")
     print(f"agreement_lsb = {max(abs(model_codes[name] - transistor_codes_read[name]) for name in compared)}")
     if outside:
-        raise ModelError(f"{outside} look-ups fell outside the transconductor's table")
+        raise ModelError(f"{outside} look-ups fell outside the transconductor's table: {outside_report(folder / 'icarus')}")
 
 
 if __name__ == "__main__":

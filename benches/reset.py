@@ -1,4 +1,4 @@
-"""Reset bench: the synthesised sequencer in Icarus on the kit's cell models, with every input unknown until reset."""
+"""Reset bench: the routed sequencer in Icarus on the kit's cell models, with clk and cmp unknown as en falls."""
 
 import os
 import re
@@ -12,10 +12,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_s
 LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 TESTBENCH = ROOT / "tests/reset/logmap_sequencer_reset_tb.sv"
+ROUTED = ROOT / "build/flow/logmap_sequencer.v"
 
-# The kit's models need FUNCTIONAL to leave out their timing checks, and
-# UNIT_DELAY gives their flip-flops a 1 ns clock-to-output delay.
-DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+# The kit's models need FUNCTIONAL to leave out their timing checks. UNIT_DELAY
+# gives their flip-flops 0.1 ns from clock or reset to output, so that the
+# outputs have settled when the testbench checks them 1 ns after en falls.
+DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 
 
 class ResetError(Exception):
@@ -32,10 +34,18 @@ def tool(command, folder, name, **settings):
     return log
 
 
-def synthesise(folder):
+def routed_netlist(path=ROUTED):
+    """The netlist that make build routes."""
+    if not path.is_file():
+        raise ResetError(f"{path} is missing; make build routes the sequencer")
+    return path
+
+
+def synthesise(folder, rtl):
+    """A Yosys netlist of other RTL, such as a mutant, which has no routed netlist."""
     netlist = folder / "netlist.v"
     tool(["yosys", "-q", "-c", str(ROOT / "scripts/sequencer_synth.tcl")], folder, "yosys",
-         LIBERTY=LIBERTY, RTL=ROOT / "rtl/logmap_sequencer.sv", NETLIST=netlist, STAT=folder / "cells.txt")
+         LIBERTY=LIBERTY, RTL=rtl, NETLIST=netlist, STAT=folder / "cells.txt")
     if not netlist.is_file():
         raise ResetError("yosys wrote no netlist")
     return netlist
@@ -64,9 +74,9 @@ def unknown_outputs(log):
     if re.search(r"(?mi)^(error|fatal)\b", log):
         raise ResetError("the testbench reported an error")
 
-    frames, loaded, samples = count(log, "frames"), count(log, "codes_loaded"), count(log, "samples")
-    if samples == 0:
-        raise ResetError("the testbench sampled no outputs")
+    frames, loaded, changes = count(log, "frames"), count(log, "codes_loaded"), count(log, "changes")
+    if changes == 0:
+        raise ResetError("the testbench saw no output change")
     if loaded < frames:
         raise ResetError(f"{loaded} codes loaded in {frames} frames")
 
@@ -84,9 +94,9 @@ def main():
         folder = Path(tempfile.mkdtemp(prefix="logmap_reset_"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    log = simulate(folder, [synthesise(folder)])
+    log = simulate(folder, [routed_netlist()])
     unknown = unknown_outputs(log)
-    print(f"samples = {count(log, 'samples')}")
+    print(f"changes = {count(log, 'changes')}")
     print(f"codes_loaded = {count(log, 'codes_loaded')}")
     print(f"unknown_outputs = {unknown}")
 

@@ -1,4 +1,5 @@
-"""tempco bench: first codes at 11.1 nA and 350 nA with the die at 0 C and at 70 C."""
+"""tempco bench: codes at 11.1 nA and 350 nA with the die at 0 C and at 70 C, as two frames of one
+transient at each temperature: the first code at 11.1 nA, then the frame after a step to 350 nA."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,18 +31,30 @@ def fullscale_ppm_per_c(cold, hot, span=HOT - COLD):
     return abs(hot - cold) / ((hot + cold) / 2) / span * 1e6
 
 
-def first_code(setting, name, current, temp):
-    code, over, _ = converter.first_code(setting, setting["folder"] / f"code_{name}_{temp:g}c", current, temp=temp)
-    return code, over
+def schedule():
+    """The input step and the reads of one temperature's run: the first current's code in the
+    first frame, the second's in the frame after the step."""
+    second = list(CURRENTS.values())[1]
+    steps = [(converter.step_time(1), second)]
+    reads = [("first", converter.read_time(1)), ("second", converter.read_time(2))]
+    return steps, reads
+
+
+def codes_at(setting, temp):
+    """{name: (code, over)} of both currents at one temperature."""
+    steps, reads = schedule()
+    found, _, _ = converter.codes(setting, setting["folder"] / f"codes_{temp:g}c", list(CURRENTS.values())[0], reads,
+                                  temp=temp, steps=steps)
+    return dict(zip(CURRENTS, found))
 
 
 def main():
     setting = converter.corner()
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(name, temp): pool.submit(first_code, setting, name, current, temp)
-                for name, current in CURRENTS.items() for temp in (COLD, HOT)}
-        results = {key: job.result() for key, job in jobs.items()}
+        jobs = {temp: pool.submit(codes_at, setting, temp) for temp in (COLD, HOT)}
+        found = {temp: job.result() for temp, job in jobs.items()}
+    results = {(name, temp): found[temp][name] for name in CURRENTS for temp in (COLD, HOT)}
 
     for (name, temp), (code, over) in results.items():
         print(f"code_{name}_{temp:g}c = {code}")

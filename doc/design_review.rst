@@ -204,7 +204,7 @@ DR22 comes from a DC check of the revision on the kit's models: copies of the tr
 Review of the drawn converter
 -----------------------------
 
-DR23 to DR31 come from a reading of the drawn converter as landed, its benches, its model and its logic sign-off, with short DC runs at the slow and fast corners, unit tests, Icarus runs of the model and runs of mutated RTL. DR23, DR24 and DR28 to DR30 are fixed in the design and the benches as below. DR25 to DR27 and DR31 are not worked on yet: each stands in signoff/pending under its own key, with the review's figures.
+DR23 to DR31 come from a reading of the drawn converter as landed, its benches, its model and its logic sign-off, with short DC runs at the slow and fast corners, unit tests, Icarus runs of the model and runs of mutated RTL. DR23, DR24 and DR28 to DR31 are fixed in the design and the benches as below. DR25 to DR27 are not worked on yet, and each stands in signoff/pending under its own key with the review's figures.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +253,10 @@ DR23 to DR31 come from a reading of the drawn converter as landed, its benches, 
    * - DR30
      - delivered(), read_static() and parameters() had no known-answer tests, and the transconductor's table stopped at vaz + 0.7 V with look-ups outside it clamped silently.
      - Measurement code that could be wrong by a factor of 2 unseen
-     - Known-answer tests for each. The table runs from vo1 at 0 V to vdda - 0.2 V; every look-up outside it is counted, a count above zero fails the run, and the bench prints table_outside and the peak of vo1 above vaz.
-     - Unit tests Delivered, ReadStatic, ReadCurve, Parameters and Model.test_narrow_table_is_counted; model bench (table_outside 0 at typical and slow_cold on 2026-12-23)
+     - Known-answer tests for each. The table runs from vo1 at 0 V to vdda - 0.2 V, and its input reaches down to 50 mV below the negative of the top level, because auto-zero after a frame over the range starts with vo1 high. Every look-up outside it is counted, a count above zero fails the run and names the input that left the table, and the bench prints table_outside and the peak of vo1 above vaz.
+     - Unit tests Delivered, ReadStatic, ReadCurve, Parameters, InputRange and Model.test_narrow_table_is_counted; model bench (table_outside 0 at typical and slow_cold on 2026-12-23). Under the planted ladder fault the model bench at typical printed model_dnl 0.526 LSB with no look-up outside (``signoff sim`` on a patched copy, 2026-12-24), where the narrower input range had stopped it on 10267 look-ups below -0.35 V
    * - DR31
      - The sequencer testbench's cmp glitch misses the window between the trip and the next clock edge, and the reset test lowers en as clk and cmp become known, samples at points only and runs on a separate Yosys netlist.
      - Logic faults that the signed-off rows pass
-     - Not worked on yet (signoff/pending, sequencer_glitch_and_reset).
-     - None yet
+     - Both sequencer testbenches force a second 100 ns cmp pulse after the clamp has parked cmp, placed from the clock edge that follows the trip. One ends before that edge (200 ns before it in the model testbench, 100 ns in the unit testbench) and the other starts 5 ns after it. The reset bench simulates the routed netlist of make build. en is driven low while clk and cmp are still unknown, and every output is checked 1 ns later and at every change from then on. A trip latch that toggles on every rising edge of cmp and registers cleared on a clock edge are kept as planted faults (Sequencer, Planted faults).
+     - Unit tests Faults.test_clean_sources_pass, Faults.test_toggling_trip_latch_is_caught and Faults.test_synchronous_reset_is_caught. Sequencer bench (sequencer_bench, 0 failures in 475663 checks) and reset bench on the routed netlist (0 unknown outputs), run by hand on 2026-12-24. Sign-off faults sequencer_toggle_trip_latch and sequencer_synchronous_reset on the sequencer_bench row

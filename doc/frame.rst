@@ -51,10 +51,13 @@ Codes are read six clocks after the load, when the output drivers have settled a
 ========== ================================================= =================================================
 Bench      Reads                                             Windows and steps
 ========== ================================================= =================================================
-convert    first code at edge 905, second code at edge 1417  tail V_SD at 350 nA over edges 578 to 642; recovery
-                                                             runs step the input at edge 902
+convert    first code at edge 905, second code at edge 1417  tail V_SD at 350 nA over edges 578 to 642; the
+           in each run; the 350 pA and 350 nA runs also      350 pA run steps to silence and the 350 nA run
+           read the upset frame at 1929 and the frame after  to 1 uA at edge 1414, both back at edge 1926
+           it at 2441
 fullscale  first code at edge 905
-tempco     first codes at edge 905, one run a temperature
+tempco     11.1 nA at edge 905, 350 nA at edge 1417, one     input stepped to 350 nA at edge 902
+           run a temperature
 power      code at edge 905                                  supply averages over edges 898 to 1410 (one frame
                                                              from the start of auto-zero) and 898 to 1026
 biasing    nominal at edge 1417, low at 2441, high at 3465;  ibias stepped at edges 1414 and 2438

@@ -37,11 +37,26 @@ The worst path within clk alone has 6242.4 ns of setup slack at slow. No Magic o
 Reset test
 ----------
 
-benches/reset.py synthesises the sequencer with scripts/sequencer_synth.tcl and simulates the netlist in Icarus with the kit's functional cell models (tests/reset/logmap_sequencer_reset_tb.sv). clk, cmp and en are unknown until en is driven low. The testbench then holds en low for four clocks, raises it and runs the power-up and five frames with trips at 37.3, 0.3, none, 254.5 and 120.4 clocks, and drops en again. All 21 output bits are sampled a quarter clock after every clock edge from the moment en first goes low, and any unknown or floating bit is counted in unknown_outputs.
+benches/reset.py simulates the routed netlist that ``make build`` leaves in build/flow, in Icarus with the kit's functional cell models (tests/reset/logmap_sequencer_reset_tb.sv). The bench fails when that netlist is missing. Its flip-flops are given 0.1 ns from clock or reset to output. en is unknown until it is driven low 10 us into the run, while clk and cmp are still unknown, so only the asynchronous reset can define the outputs. clk becomes known 1.4 clocks later and cmp one clock after clk. All 21 output bits are checked 1 ns after en falls and at every change from then on. The testbench holds en low for four clocks, raises it and runs the power-up and five frames with trips at 37.3, 0.3, none, 254.5 and 120.4 clocks, drops en again and makes clk and cmp unknown once more. Any bit that is unknown or floating at a check counts once in unknown_outputs.
 
 Testbench around the model
 --------------------------
 
-benches/sequencer.py runs tests/sequencer/logmap_model_tb.sv, which drives the real-number model of the converter (model/logmap_model.sv, with the sequencer inside it) with the parameters of tests/cases/model_parameters_typical.txt. It checks every control output against the step counter, that each code equals the de-integration clocks counted before the model's comparator rose, that codes rise over a directed sweep of 31 currents and keep their order over 24 random ones, the power-up and the first valid code at clock edge 899, code 0 with the early auto-zero at 100 pA, code 255 with over at 5 uA and the recovery after it, comparator pulses in HOLD, and en dropped in integration, in HOLD, in power-up and just after a code load, each followed by a fresh wake. A one-clock en pulse must not wake the converter. The planted fault tests/faults/sequencer_single_stage_sync.patch removes one stage of the trip synchroniser and is caught by it.
+benches/sequencer.py runs tests/sequencer/logmap_model_tb.sv, which drives the real-number model of the converter (model/logmap_model.sv, with the sequencer inside it) with the parameters of tests/cases/model_parameters_typical.txt. It checks every control output against the step counter, that each code equals the de-integration clocks counted before the model's comparator rose, that codes rise over a directed sweep of 31 currents and keep their order over 24 random ones, the power-up and the first valid code at clock edge 899, code 0 with the early auto-zero at 100 pA, code 255 with over at 5 uA and the recovery after it, comparator pulses in HOLD, and en dropped in integration, in HOLD, in power-up and just after a code load, each followed by a fresh wake. A one-clock en pulse must not wake the converter.
 
 tests/sequencer/run.sh keeps the earlier unit testbench of the sequencer alone, with its own vo1 model and directed trip times.
+
+Both testbenches force a second cmp pulse of 100 ns after the trip, once the clamp has parked cmp, and place it from the clock edge that follows the trip. One pulse lies between the trip and that edge and ends 200 ns (model) or 100 ns (unit testbench) before it, and the other starts 5 ns after it. The first pulse comes before hold has taken the trip, so only trip_edge keeps the plate at zero then. The model testbench forces its pulses at 62.2 nA, where the trip falls early enough in its clock for the first pulse to follow the parking, and a pulse that cannot be placed fails the run.
+
+Planted faults
+--------------
+
+Each fault is a patch to a copy of rtl/logmap_sequencer.sv. tests/test_sequencer_faults.py applies each one and requires the listed testbenches to fail, and the unpatched sources to pass. In a sign-off run each is a fault on the sequencer_bench row. The reset bench is tested on the patched RTL and on its Yosys netlist (scripts/sequencer_synth.tcl), because a patch does not reach the routed netlist.
+
+=========================================== ================================================ ===================================
+Patch in tests/faults                       Planted bug                                      Testbenches that fail
+=========================================== ================================================ ===================================
+sequencer_single_stage_sync.patch           one stage of the trip synchroniser removed       model
+sequencer_toggle_trip_latch.patch           trip latch toggles on every rising edge of cmp   model and unit
+sequencer_synchronous_reset.patch           registers cleared on a clock edge, not by en     model, unit and reset
+=========================================== ================================================ ===================================

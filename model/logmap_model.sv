@@ -288,6 +288,10 @@ module logmap_model (
   localparam real TABLE_MARGIN = 1e-6;
   int outside = 0;
   real peak_y = -1.0e9;
+  // which of the table's inputs left it, and how far, for the bench's report
+  int outside_u = 0, outside_swing = 0, outside_common = 0;
+  real outside_u_low = 1.0e9, outside_u_high = -1.0e9;
+  real outside_swing_high = -1.0e9, outside_common_low = 1.0e9, outside_common_high = -1.0e9;
 
   // bilinear in u and y on one level of common
   function real plane(input int level, input int index, input real position, input real share);
@@ -311,6 +315,20 @@ module logmap_model (
         y < swing[0] - TABLE_MARGIN || y > swing[swing_count - 1] + TABLE_MARGIN ||
         cm < common[0] - TABLE_MARGIN || cm > common[common_count - 1] + TABLE_MARGIN)
       outside++;
+    if (u < u_start - TABLE_MARGIN || u > u_end + TABLE_MARGIN) begin
+      outside_u++;
+      if (u < outside_u_low) outside_u_low = u;
+      if (u > outside_u_high) outside_u_high = u;
+    end
+    if (y < swing[0] - TABLE_MARGIN || y > swing[swing_count - 1] + TABLE_MARGIN) begin
+      outside_swing++;
+      if (y > outside_swing_high) outside_swing_high = y;
+    end
+    if (cm < common[0] - TABLE_MARGIN || cm > common[common_count - 1] + TABLE_MARGIN) begin
+      outside_common++;
+      if (cm < outside_common_low) outside_common_low = cm;
+      if (cm > outside_common_high) outside_common_high = cm;
+    end
     position = (u - u_start) / u_step;
     if (position < 0) position = 0;
     if (position > u_count - 1) position = u_count - 1;
@@ -484,6 +502,10 @@ module logmap_model (
       crossing_ns = crossing_ns + trip_delay(slope) * 1e9;
       if (crossing_ns >= $realtime)
         schedule_cmp(crossing_ns, 1'b1);
+      else if (!was_ref && cmp !== 1'b1 && pending_ns < 0)
+        // Outside de-integration trips are not predicted, so one found within the last clock
+        // is raised now; the sequencer reads cmp in de-integration only.
+        schedule_cmp($realtime, 1'b1);
       else if (cmp !== 1'b1 && pending_ns < 0)
         fail("the comparator trip fell behind the model's step");
     end else if (was_enabled && y <= threshold && y_new > threshold) begin

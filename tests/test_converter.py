@@ -223,6 +223,32 @@ class Tail(unittest.TestCase):
             convert.tail_in_ut(0.093, -300)
 
 
+class RecoveryFrames(unittest.TestCase):
+    def test_upset_frame_follows_the_second_code(self):
+        # 1 uA from three clocks after the second code loads, back at 350 nA three clocks after the third
+        (to_upset, upset), (back, current) = convert.upset_steps(350e-9, 1e-6)
+        self.assertEqual((upset, current), (1e-6, 350e-9))
+        self.assertAlmostEqual(to_upset, converter.edge(2 + 512 + 512 + 384 + 1 + 3), places=12)
+        self.assertAlmostEqual(back - to_upset, 512 * converter.CLOCK, places=12)
+        # each step falls after the code before it has loaded and before the next frame starts
+        self.assertGreater(to_upset, converter.edge(converter.code_clock(2)))
+        self.assertLess(to_upset, converter.edge(converter.frame_start(3)))
+        self.assertGreater(back, converter.edge(converter.code_clock(3)))
+        self.assertLess(back, converter.edge(converter.frame_start(4)))
+        # and the codes are read while they are held, before the next one loads
+        upset_read, recovered_read = (at for _, at in convert.RECOVERY_READS)
+        self.assertLess(converter.edge(converter.code_clock(3)), upset_read)
+        self.assertLess(upset_read, converter.edge(converter.code_clock(4)))
+        self.assertLess(converter.edge(converter.code_clock(4)), recovered_read)
+
+    def test_each_recovery_rides_on_a_run_of_its_own_current(self):
+        # silence goes back to 350 pA and the overload to 350 nA
+        carriers = {name: carrier for name, (_, carrier) in convert.RECOVERY.items()}
+        self.assertEqual(carriers, {"silence": "350p", "overload": "350n"})
+        self.assertEqual(convert.RECOVERY["overload"][0], 1e-6)
+        self.assertEqual(convert.RECOVERY["silence"][0], 0.0)
+
+
 class BiasFrames(unittest.TestCase):
     def test_each_bias_is_read_in_its_second_frame(self):
         steps, reads = biasing.schedule()

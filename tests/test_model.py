@@ -222,6 +222,27 @@ class ReadCurve(unittest.TestCase):
                 model.read_curve(folder, "common level 0\n", 0.53, 1.8)
 
 
+class InputRange(unittest.TestCase):
+    def test_auto_zero_from_the_top_of_the_table_stays_in_it(self):
+        # vo1 at its top level, 1.8 - 0.2 - 0.53 = 1.07 V above vaz, gives u = -1.07 V in auto-zero
+        self.assertAlmostEqual(model.u_low(0.53, 1.8), -1.07 - 0.05, places=9)
+        self.assertAlmostEqual(model.u_low(0.45, 1.62), -(1.62 - 0.2 - 0.45) - 0.05, places=9)
+
+    def test_never_above_the_fixed_low_end(self):
+        # the low end of -0.35 V that integration needs stays at every corner's vaz
+        for vaz, vdd in [(0.417, 1.98), (0.53, 1.8), (0.6, 1.62)]:
+            self.assertLessEqual(model.u_low(vaz, vdd), model.U_LOW)
+
+    def test_deck_sweeps_to_the_low_end(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(".temp 27\n")
+            setting = {"vdd": 1.8, "vddd": 1.8, "header": header, "netlist": Path(folder) / "cells.spice",
+                       "temp": 27.0, "folder": Path(folder)}
+            deck = model.curve_deck(setting, 0.53, 1e-9)
+        self.assertIn("$common - (-1.120000)", deck)
+
+
 class SwingLevels(unittest.TestCase):
     def test_ends(self):
         levels = model.swing_levels(0.53, 1.62)
@@ -419,6 +440,10 @@ class Model(unittest.TestCase):
         path = self.edited(lambda text: text.replace("swing 2 -1 1", "swing 2 -0.1 0.1"))
         lines, outside, _ = model.simulate(self.vvp, path, [("first", 100e-9)], self.folder / "narrow.txt", first=True)
         self.assertGreater(outside, 0)
+        # the report names the input that left the table, and not the others
+        report = model.outside_report(self.folder)
+        self.assertIn("narrow: swing", report)
+        self.assertNotIn("narrow: common", report)
 
     def test_full_scale_tables_act_in_proportion_to_vd(self):
         # 20 mV more in every high clock at 350 nA reads 64 * 20 / 50 = 25.6 codes lower there

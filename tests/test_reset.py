@@ -33,7 +33,7 @@ class Parsing(unittest.TestCase):
 
     def test_missing_or_garbled_figure_is_refused(self):
         for log in (LOG.replace("unknown_outputs = 0\n", ""), LOG.replace("unknown_outputs = 0", "unknown_outputs = x"),
-                    LOG + "unknown_outputs = 0\n", LOG.replace("samples = 6971", "samples = 0"),
+                    LOG + "unknown_outputs = 0\n", LOG.replace("changes = 92", "changes = 0"),
                     LOG.replace("codes_loaded = 6", "codes_loaded = 4"), ""):
             with self.assertRaises(reset.ResetError):
                 reset.unknown_outputs(log)
@@ -63,6 +63,10 @@ class Simulation(unittest.TestCase):
         log = reset.simulate(self.folder, [CASES / "reset_planted.sv", self.core()], cell_models=False)
         self.assertEqual(reset.unknown_outputs(log), 2)
         self.assertEqual(sorted(re.findall(r"(?m)^unknown (\S+) first", log)), ["code[3]", "over"])
+
+    def test_missing_routed_netlist_fails(self):
+        with self.assertRaises(reset.ResetError):
+            reset.routed_netlist(self.folder / "logmap_sequencer.v")
 
     def test_netlist_that_does_not_compile_fails(self):
         with self.assertRaises(reset.ResetError):

@@ -2,7 +2,8 @@
 
 // The sequencer, renamed logmap_sequencer_core, with unknown values planted
 // on its outputs: az before en is first driven low (not counted), code[3] for
-// 4 us in the second frame, and over floating once en falls the second time.
+// 10 ns between two clock edges in the second frame, and over floating once en
+// falls the second time.
 module logmap_sequencer (
   input  logic       clk,
   input  logic       en,
@@ -38,7 +39,7 @@ module logmap_sequencer (
   initial begin
     #5000 plant_az = 1'b0;
     #9000000 plant_code = 1'b1;
-    #4000 plant_code = 1'b0;
+    #10 plant_code = 1'b0;
   end
 
   initial begin

@@ -106,15 +106,24 @@ module logmap_model_tb;
       -> tripped;
     end
 
-  // cmp pulses in HOLD, forced after the latch
+  // cmp pulses in HOLD, forced after the latch, glitch_delay clocks after the
+  // trip or, with from_edge, glitch_edge ns from the clock edge after it
   real glitch_delay = -1.0;
+  real glitch_edge  = 0.0;
+  bit  from_edge    = 1'b0;
   real glitch_width = 0.0;
   int  glitches     = 0;
 
   always @(tripped)
-    if (glitch_delay >= 0.0) begin
-      #(glitch_delay * PERIOD);
-      if (en === 1'b1 && step >= 128 && step < 384) begin
+    if (glitch_delay >= 0.0 || from_edge) begin
+      real start;
+      start = from_edge ? edge_time + PERIOD + glitch_edge : $realtime + glitch_delay * PERIOD;
+      if (start < $realtime)
+        start = -1.0;
+      else
+        #(start - $realtime);
+      if (en === 1'b1 && step >= 128 && step < 384 && start >= 0.0) begin
+        check(dut.cmp === 1'b0, $sformatf("bench: cmp not parked when the HOLD pulse starts, frame %0d step %0d", frame, step));
         forcing = 1'b1;
         force dut.cmp = 1'b1;
         #(glitch_width);
@@ -330,8 +339,14 @@ module logmap_model_tb;
     glitch_width = 200.0;
     glitch_delay = 1.5;
     convert(11.1e-9, IN_RANGE, "HOLD: cmp pulse 1.5 clocks after the trip");
-    glitch_delay = 0.5;
-    convert(62.2e-9, IN_RANGE, "HOLD: cmp pulse half a clock after the trip");
+    glitch_delay = -1.0;
+    from_edge    = 1'b1;
+    glitch_width = 100.0;
+    glitch_edge  = -300.0;
+    convert(62.2e-9, IN_RANGE, "HOLD: cmp pulse ending 200 ns before the clock edge after the trip");
+    glitch_edge  = 5.0;
+    convert(62.2e-9, IN_RANGE, "HOLD: cmp pulse from 5 ns after the clock edge after the trip");
+    from_edge    = 1'b0;
     glitch_width = 1.0;
     glitch_delay = 40.0;
     convert(1.97e-9, IN_RANGE, "HOLD: 1 ns cmp pulse 40 clocks after the trip");
@@ -340,7 +355,7 @@ module logmap_model_tb;
     convert(350e-9, IN_RANGE, "HOLD: cmp high for two clocks, 10.5 clocks after the trip");
     glitch_delay = -1.0;
     convert(11.1e-9, IN_RANGE, "after the HOLD pulses");
-    check(glitches == 4, $sformatf("bench: %0d of 4 cmp pulses forced in HOLD", glitches));
+    check(glitches == 5, $sformatf("bench: %0d of 5 cmp pulses forced in HOLD", glitches));
 
     // random currents, uniform in ln(current)
     for (int i = 0; i < RANDOM; i++) begin

@@ -5,7 +5,7 @@ module logmap_sequencer_tb;
   localparam real PERIOD = 6250.0;
   localparam real STEP   = 25.0;
   localparam real LADDER = 0.75;
-  localparam int  FRAMES = 21;
+  localparam int  FRAMES = 23;
 
   // clk and cmp are unknown until the reset prologue drives them, as while
   // vddd ramps; en is unknown at time 0 and then held low
@@ -49,17 +49,30 @@ module logmap_sequencer_tb;
   // after de-integration start, negative for none) takes cmp low again, as
   // comparator noise or vo1 drifting back would, to check that the HOLD latch
   // keeps the first trip. The flip cases park slowly, so that the flip and
-  // not the clamp ends the trip.
+  // not the clamp ends the trip. glitch places a second cmp pulse against the
+  // clock edge that follows the trip, after cmp has been parked.
+  localparam int NONE   = 0;
+  localparam int BEFORE = 1;
+  localparam int AFTER  = 2;
+
   real   trip     [FRAMES] = '{37.3, 0.0, -20.0, 0.3, 1.4, 120.4, 200.6, 253.5, 254.5, 300.0, 64.2,
-                               90.6, 150.2, -20.0, 254.3, 254.95, 255.3, 100.2, 77.97, 12.6, 230.1};
+                               90.6, 150.2, -20.0, 254.3, 254.95, 255.3, 100.2, 77.97, 12.6, 230.1,
+                               45.3, 170.6};
   real   delay    [FRAMES] = '{1250.0, 100.0, 100.0, 100.0, 100.0, 300.0, 50.0, 100.0, 100.0, 100.0, 100.0,
-                               100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0};
+                               100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0,
+                               100.0, 100.0};
   real   parking  [FRAMES] = '{200.0, 200.0, 200.0, 200.0, 200.0, 250000.0, 200.0, 200.0, 200.0, 200.0, 200.0,
-                               6250.0, 18750.0, 12500.0, 200.0, 200.0, 200.0, 1.0, 1.0, 1.0, 50000.0};
+                               6250.0, 18750.0, 12500.0, 200.0, 200.0, 200.0, 1.0, 1.0, 1.0, 50000.0,
+                               200.0, 200.0};
   real   flip_at  [FRAMES] = '{-1.0, -1.0, -1.0, -1.0, -1.0, 140.5, -1.0, -1.0, -1.0, -1.0, -1.0,
-                               90.9, 151.7, 0.5, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+                               90.9, 151.7, 0.5, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0,
+                               -1.0, -1.0};
+  int    glitch   [FRAMES] = '{NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE,
+                               NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE, NONE,
+                               BEFORE, AFTER};
   int    expected [FRAMES] = '{37, 0, 0, 0, 1, 120, 200, 253, 254, 255, 64,
-                               90, 150, 0, 254, 254, 255, 100, 77, 12, 230};
+                               90, 150, 0, 254, 254, 255, 100, 77, 12, 230,
+                               45, 170};
   string name     [FRAMES] = '{"trip 37.3, slow comparator", "trip at de-integration start",
                                "already tripped at de-integration start", "trip 0.3", "trip 1.4",
                                "HOLD: cmp falls 20 clocks after the trip", "trip 200.6, fast comparator",
@@ -72,7 +85,9 @@ module logmap_sequencer_tb;
                                "trip 255.3, over", "clamp: cmp falls 1 ns after the trip",
                                "clamp: 1 ns cmp pulse just before a clock edge",
                                "clamp: 1 ns cmp pulse early in de-integration",
-                               "clamp: slow parking, cmp high for 8 clocks"};
+                               "clamp: slow parking, cmp high for 8 clocks",
+                               "HOLD: second cmp pulse ending 100 ns before the clock edge after the trip",
+                               "HOLD: second cmp pulse from 5 ns after the clock edge after the trip"};
 
   int  checks   = 0;
   int  failures = 0;
@@ -132,6 +147,7 @@ module logmap_sequencer_tb;
   logic decided          = 1'b0;
   logic flipped          = 1'b0;
   logic parked           = 1'b1;
+  logic glitching        = 1'b0;
   wire  park             = clamp === 1'b1 || az_cmp === 1'b1 || pd_n !== 1'b1;
 
   always @(tripped or flipped) decided <= #(comparator_delay) tripped & ~flipped;
@@ -145,13 +161,16 @@ module logmap_sequencer_tb;
       parked = 1'b0;
   end
 
-  assign cmp_model = decided & ~parked;
+  assign cmp_model = decided & ~parked | glitching;
 
   // clock edges since en rose
-  int edges = 0;
+  int  edges     = 0;
+  real edge_time = 0.0;
 
-  always @(posedge clk)
-    edges = en ? edges + 1 : 0;
+  always @(posedge clk) begin
+    edges     = en ? edges + 1 : 0;
+    edge_time = $realtime;
+  end
 
   // frame selection
   int frame = -1;
@@ -170,6 +189,25 @@ module logmap_sequencer_tb;
     if (frame >= 0 && frame < FRAMES && flip_at[frame] >= 0.0) begin
       #(flip_at[frame] * PERIOD);
       flipped = 1'b1;
+    end
+
+  // second cmp pulse of 100 ns, placed from the clock edge after the trip
+  int glitches       = 0;
+  int glitched_frame = -1;
+
+  always @(posedge clamp)
+    if (deint_phase && frame >= 0 && frame < FRAMES && glitch[frame] != NONE && frame != glitched_frame) begin
+      real start;
+      glitched_frame = frame;
+      start = edge_time + PERIOD + (glitch[frame] == BEFORE ? -200.0 : 5.0);
+      if (start > $realtime) begin
+        #(start - $realtime);
+        check(cmp === 1'b0 && clamp === 1'b1, $sformatf("bench: cmp not parked before the second pulse, frame %0d", frame));
+        glitching = 1'b1;
+        #100.0;
+        glitching = 1'b0;
+        glitches++;
+      end
     end
 
   // exact timing of pd_n and valid
@@ -329,6 +367,7 @@ module logmap_sequencer_tb;
     en = 1'b1;
     wait (frame == FRAMES);
     @(posedge az_cmp);
+    check(glitches == 2, $sformatf("bench: %0d of 2 second cmp pulses placed", glitches));
 
     // asynchronous power-down mid-frame, then clk and cmp unknown with en low
     #(PERIOD * 3.7);

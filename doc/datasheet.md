@@ -122,7 +122,7 @@ INL against the best-fit logarithm and DNL of the model at each corner, from the
 
 ![codes against temperature](temperature.png)
 
-First codes at 11.1 nA and 350 nA with the die at 0 C and 70 C, at each corner's process and supply, from the tempco bench on the transistors.
+Codes at 11.1 nA (the first code after enable) and at 350 nA (the frame after a step to it) with the die at 0 C and 70 C, at each corner's process and supply, from the tempco bench on the transistors.
 
 ## Layout
 
