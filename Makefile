@@ -11,7 +11,7 @@ all: convert
 
 build: build/logmap_cosim.vvp build/kit_cells.spice build/flow/logmap_sequencer.v
 
-layout: build/layout/logmap_core.gds build/layout/bias.gds build/layout/integrator.gds build/layout/level_shift.gds
+layout: build/layout/logmap_core.gds build/layout/bias.gds build/layout/integrator.gds build/layout/level_shift.gds build/layout/cmp_shift.gds
 
 build/layout/%.gds: $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/$*.py

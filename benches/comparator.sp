@@ -20,8 +20,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vmeas vdda vdda_cmp 0
 
-* bias, 2.5 nA into one pfet unit
-Ipb pbias 0 2.5n
+* bias, the bias block's 7.5 nA into one pfet unit
+Ipb pbias 0 7.5n
 Rpb pbias 0 1T
 Cpb pbias 0 1p
 XMpb pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +48,7 @@ XCcouple2 cin vo1 sky130_fd_pr__cap_mim_m3_1 W=31.45 L=31.45
 
 * comparator, auto-zero switch and receiver
 Xcmp cin ota cmp_n vdda_cmp 0 nbias pbias pd_n az_cmp clamp comparator
-Xaz ota cin az_cmp vdda 0 tgate
+Xaz ota cin az_cmp pbias vdda 0 tswitch
 Xreceiver cmp_n 0 0 vddd vddd cmp sky130_fd_sc_hd__inv_1
 
 * wire loads as in the core

@@ -697,11 +697,11 @@ def testbench(setting):
                             first_read_ns=f"{converter.FIRST_READ * 1e9:g}", trial_ns=f"{TRIAL_CLOCKS * CLOCK * 1e9:g}")
 
 
-def compile_model(folder, setting):
+def compile_model(folder, setting, source=ROOT / "model/logmap_model.sv"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_bench.sv").write_text(testbench(setting))
-    command = ["iverilog", "-g2012", "-o", str(folder / "model.vvp"), str(ROOT / "model/logmap_model.sv"),
+    command = ["iverilog", "-g2012", "-o", str(folder / "model.vvp"), str(source),
                str(ROOT / "rtl/logmap_sequencer.sv"), str(folder / "model_bench.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:

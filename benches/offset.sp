@@ -17,7 +17,9 @@ offset: transconductor and comparator residual after the power-up auto-zero, fro
 
 * the default tolerances move the comparator part by about 0.01 mV
 * gmin comes from the configuration's [spice] options, 1e-15 for every bench
-.options reltol=1e-5 abstol=1e-15
+* The power-down operating point takes Newton more than the default 100
+* steps, short of which ngspice fell back on a transient op.
+.options reltol=1e-5 abstol=1e-15 itl1=2000
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -16,6 +16,8 @@ I_BIAS = converter.I_BIAS
 CODE_READ = converter.FIRST_READ
 AUTOZERO_START, AUTOZERO_END = converter.phase("autozero", 1)
 STOP = converter.edge(AUTOZERO_START + converter.FRAME_CLOCKS) + 2e-6
+DEINTEGRATE_START, DEINTEGRATE_END = converter.phase("deintegrate", 2)
+TRIP = "xdut.cmp_r"
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
 LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -36,10 +38,28 @@ def frame_measures():
     ]
 
 
+def hold_measures(vddd):
+    """vddd's average through HOLD of the second frame, from the trip that the sequencer sees to
+    the end of de-integration."""
+    start = converter.edge(DEINTEGRATE_START)
+    end = converter.edge(DEINTEGRATE_END)
+    return [
+        f"meas tran t_trip when v({TRIP})={vddd / 2:g} rise=1 td={start:.9g}",
+        f"meas tran vddd_hold_a avg i(vddd) from=$&t_trip to={end:.9g}",
+    ]
+
+
+def hold_current_na(values):
+    trip = converter.value(values, "t_trip")
+    if not converter.edge(DEINTEGRATE_START) < trip < converter.edge(DEINTEGRATE_END):
+        raise converter.RunError(f"the comparator tripped at {trip:g} s, outside the second de-integration")
+    return supply.supply_current_na(converter.value(values, "vddd_hold_a"))
+
+
 def transistor_frame(setting):
-    measures = converter.read_code(setting, "frame", CODE_READ) + frame_measures()
+    measures = converter.read_code(setting, "frame", CODE_READ) + frame_measures() + hold_measures(setting["vddd"])
     text = converter.deck(setting, {"iin": I_IN, "iref": I_REF, "ibias": I_BIAS}, STOP,
-                          measures=measures, saved=["i(vdda)", "i(vddd)"])
+                          measures=measures, saved=["i(vdda)", "i(vddd)", f"v({TRIP})"])
     values = converter.measures(converter.run(setting["folder"] / "frame", text))
     valid_at = converter.value(values, "t_valid")
     if not 0 < valid_at < CODE_READ:
@@ -105,8 +125,10 @@ def main():
     analog_uw = supply.supply_power_uw(converter.value(values, "vdda_frame_a"), setting["vdd"])
     cells_uw = supply.supply_power_uw(converter.value(values, "vddd_frame_a"), setting["vddd"])
     autozero_na = supply.supply_current_na(converter.value(values, "vddd_autozero_a"))
+    hold_na = hold_current_na(values)
     print(f"code_11n1 = {code}")
     print(f"vddd_autozero_na = {autozero_na:.4g}")
+    print(f"vddd_hold_na = {hold_na:.4g}")
     print(f"analog_uw = {analog_uw:.4g}")
     print(f"digital_cells_uw = {cells_uw:.4g}")
     print(f"logic_uw = {logic_uw:.4g}")

@@ -1,4 +1,4 @@
-powerdown: analog supply current with the converter disabled
+powerdown: analog and sleep supply currents with the converter disabled
 .include ../spice/logmap.spice
 
 Vdda vdda 0 {vdd}
@@ -22,10 +22,12 @@ Cbias_shunt ibias 0 1p
 Xdut vdda vddd 0 iin iref ibias clk en code0 code1 code2 code3 code4 code5 code6 code7 valid over logmap
 
 .control
-save i(vdda)
+save i(vdda) i(vddd)
 tran 1u 400u
 meas tran idd avg i(vdda) from=300u to=400u
+meas tran iddd avg i(vddd) from=300u to=400u
 let idd_na = -idd * 1e9
-print idd_na
+let sleep_na = -(idd + iddd) * 1e9
+print idd_na sleep_na
 .endc
 .end

@@ -3,7 +3,7 @@ Crossings
 
 The sign-off corners move process, supply and temperature together, with vddd equal to vdda and the resistors and capacitors at the same extreme as the transistors. The specification's ranges (1.62 to 1.98 V, 0 to 70 C) also allow the crossings below, which no sign-off corner reaches. Each block's shortest bench was run once at each of them, without mismatch.
 
-``make crossings`` runs scripts/crossings.py. It writes a configuration under build/crossings/ that includes signoff/logmap.toml, adds the level shifter's bench and one corner for each crossing, and runs ``signoff sim`` on the six benches at each corner with ``--samples 0``. Every row that a bench feeds is therefore judged by signoff at the crossing. The powerdown bench also runs at vddd of 1.62 V and 1.98 V at each crossing, because its crossing row sets them.
+``make crossings`` runs scripts/crossings.py. It writes a configuration under build/crossings/ that includes signoff/logmap.toml, adds the benches of the two level shifters and one corner for each crossing, and runs ``signoff sim`` on the seven benches at each corner with ``--samples 0``. Every row that a bench feeds is therefore judged by signoff at the crossing. The powerdown bench also runs at vddd of 1.62 V and 1.98 V at each crossing, because its crossing row sets them.
 
 .. list-table::
    :header-rows: 1
@@ -216,66 +216,66 @@ Every row that signoff judged was met at every crossing: both loop margins, auto
      - Shifter vdda current, high, low
      - Offset residual, frame, settle
    * - slow_cold
-     - 9.77 us
-     - -0.073 mV
-     - 0.001 mV
-     - 12.4 nA
+     - 4.32 us
+     - 0.285 mV
+     - 0.004 mV
+     - 37.2 nA
      - 1.33, 2.97 ns
      - 5.0, 5.5 pA
      - 0.121 mV, 0.035 mV, 2.1 uV
    * - fast_hot_low_supply
-     - 8.60 us
-     - 0.219 mV
-     - 0.001 mV
-     - 15.3 nA
+     - 3.51 us
+     - 0.751 mV
+     - 0.004 mV
+     - 40.2 nA
      - 0.88, 1.80 ns
      - 22.5, 18.2 pA
      - 0.149 mV, 0.069 mV, 0.0 uV
    * - fast_hot_vddd_low
-     - 8.49 us
-     - 0.257 mV
-     - 0.008 mV
-     - 16.4 nA
+     - 3.39 us
+     - 0.842 mV
+     - 0.000 mV
+     - 41.4 nA
      - 0.61, 1.49 ns
      - 30.5, 25.7 pA
      - 0.197 mV, 0.130 mV, 0.0 uV
    * - fast_hot_vddd_high
-     - 8.64 us
-     - 0.212 mV
-     - 0.001 mV
-     - 15.3 nA
+     - 3.52 us
+     - 0.749 mV
+     - 0.009 mV
+     - 40.2 nA
      - 0.82, 1.70 ns
      - 22.5, 18.1 pA
      - 0.187 mV, 0.068 mV, 0.0 uV
    * - slow_cold_vddd_low
-     - 9.64 us
-     - -0.029 mV
-     - 0.002 mV
-     - 12.4 nA
+     - 4.22 us
+     - 0.390 mV
+     - 0.010 mV
+     - 37.4 nA
      - 0.97, 2.18 ns
      - 7.6, 9.3 pA
      - 0.156 mV, 0.072 mV, 1.0 uV
    * - slow_cold_vddd_high
-     - 9.82 us
-     - -0.077 mV
-     - 0.001 mV
-     - 12.4 nA
+     - 4.33 us
+     - 0.286 mV
+     - 0.004 mV
+     - 37.2 nA
      - 1.16, 2.46 ns
      - 5.0, 5.5 pA
      - 0.137 mV, 0.035 mV, 2.1 uV
    * - slow_passives_low
-     - 9.77 us
-     - -0.076 mV
-     - 0.001 mV
-     - 12.4 nA
+     - 4.32 us
+     - 0.303 mV
+     - 0.004 mV
+     - 37.2 nA
      - 1.33, 2.97 ns
      - 5.0, 5.5 pA
      - 0.151 mV, 0.053 mV, 0.7 uV
    * - fast_passives_high
-     - 8.52 us
-     - 0.252 mV
-     - 0.001 mV
-     - 16.4 nA
+     - 3.41 us
+     - 0.796 mV
+     - 0.000 mV
+     - 41.4 nA
      - 0.53, 1.29 ns
      - 30.5, 25.7 pA
      - 0.179 mV, 0.090 mV, 0.1 uV
@@ -287,7 +287,7 @@ Findings
 
 No row was missed at any crossing.
 
-The comparator's trip delay on its testbench is 8.5 to 9.8 us at every crossing, longer than one clock (6.25 us). No row holds it. It is a code offset of one to two clocks that moves by about 0.2 clock between the fast, hot and the slow, cold crossings.
+The comparator's trip delay on its testbench is 3.4 to 4.3 us at every crossing, under one clock (6.25 us). No row holds it. It moves by about 0.15 clock between the fast, hot and the slow, cold crossings. The trip level is 0.29 to 0.84 mV of vo1 above the auto-zero level, an early trip of at most 0.09 mV at the transconductor's input.
 
 The level shifter switched at every crossing. Its slowest edge was 2.97 ns (slow transistors at 0 C and 1.62 V, the fall), and its largest static current 30.5 pA from vdda (fast and hot with vdda at 1.98 V).
 
@@ -296,4 +296,4 @@ Without mismatch the offset bench's residual stays at 0.12 to 0.20 mV over the c
 Runs
 ----
 
-Every figure here comes from ``make build layout`` and ``python3 scripts/crossings.py --jobs 4`` (the command of ``make crossings``, with four crossings side by side) on a clean clone of commit 8e31a72, run on 2026-12-23, with the drawn blocks extracted as in the sign-off: each crossing's runs are in build/crossings/NAME/ and its output in build/crossings/NAME.log. An earlier run of the same script on the schematic of commit 696aaa5 (2026-12-22) found the offset bench without a figure at every crossing and at typical, because its comparator never tripped on the slow fall of that bench; the offset bench was rebuilt since, and the figures above replace that run's.
+The comparator's four columns come from the comparator bench biased as the bias block biases it (7.5 nA into one pfet unit), with the az_cmp switch of Comparator trip moved by the az_cmp switch's leak. They were run with ``signoff sim`` of the comparator bench alone on the configuration that scripts/crossings.py writes, at the eight crossings with ``--samples 0`` (2026-12-24, the tree at commit a82a872 with uncommitted changes). At the sign-off corners the same bench read trip delays of 3.94, 4.32 and 3.41 us and trip levels of 0.555, 0.285 and 0.842 mV at typical, slow_cold and fast_hot (``signoff sim signoff/logmap.toml comparator --corner typical,slow_cold,fast_hot``, same day and tree). The bench earlier fed 2.5 nA into the unit, a third of the converter's bias, and read trip delays of 8.5 to 9.8 us. Every other figure here comes from ``make build layout`` and ``python3 scripts/crossings.py --jobs 4`` (the command of ``make crossings``, with four crossings side by side) on a clean clone of commit 8e31a72, run on 2026-12-23, with the drawn blocks extracted as in the sign-off: each crossing's runs are in build/crossings/NAME/ and its output in build/crossings/NAME.log. An earlier run of the same script on the schematic of commit 696aaa5 (2026-12-22) found the offset bench without a figure at every crossing and at typical, because its comparator never tripped on the slow fall of that bench; the offset bench was rebuilt since, and the figures above replace that run's.

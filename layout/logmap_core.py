@@ -127,6 +127,53 @@ def tgate(layout):
     return sheet
 
 
+def tswitch(layout):
+    sheet = Sheet(layout, "tswitch")
+    strip = Strip(sheet, 0, 4.5)
+    inv, outer, inner, hold = 0.7, 1.7, 2.7, 3.8
+
+    invn = strip.nfet(inv, ["vss", "ctl_n"])
+    invp = strip.pfet(inv, ["vdda", "ctl_n"])
+    outn = strip.nfet(outer, ["a", "mid"])
+    outp = strip.pfet(outer, ["a", "mid"])
+    inn = strip.nfet(inner, ["mid", "b"])
+    inp = strip.pfet(inner, ["mid", "b"])
+    holdp = strip.pfet(hold, ["mid", "hold"])
+    strip.common_gate(inv)
+    strip.to_vss(invn, 0)
+    strip.to_vdda(invp, 0)
+
+    # ctl_n to both p pass gates
+    invn.strap(sheet, 1, strip.above)
+    strip.contact_above(outer, invn.sd[1])
+    strip.bar_above(outer, inner)
+
+    # ctl to the n pass gates, and up through the middle to the hold pfet
+    strip.bar_below(inv, hold)
+    sheet.box("poly", hold - L_MIN / 2, strip.yn, hold + L_MIN / 2, strip.yp)
+    strip.input("ctl", inv, invn.sd[0], strip.yn + W_MIN + 0.33)
+
+    for row_n, row_p in ((outn, outp), (inn, inp)):
+        strip.join(row_n, row_p, 0)
+        strip.join(row_n, row_p, 1)
+    middle = strip.yn + W_MIN + 0.4
+    sheet.wire("li", [(outn.sd[1], middle), (inn.sd[0], middle)], CONT)
+
+    # mid over b to the hold pfet on met1
+    sheet.mcon(inp.sd[0], inp.middle)
+    sheet.mcon(holdp.sd[0], holdp.middle)
+    sheet.wire("met1", [(inp.sd[0], inp.middle), (holdp.sd[0], holdp.middle)], 0.23)
+
+    for name, x, y in (("a", outn.sd[0], 0.25), ("b", inn.sd[1], 0.55)):
+        y = strip.yn + W_MIN + y
+        sheet.mcon(x, y)
+        sheet.pin(name, x, y)
+    holdp.strap(sheet, 1, middle - CONT / 2)
+    sheet.mcon(holdp.sd[1], middle)
+    sheet.pin("hold", holdp.sd[1], middle)
+    return sheet
+
+
 def vp_mux(layout):
     sheet = Sheet(layout, "vp_mux")
     strip = Strip(sheet, 0, 3.4, middle=1.0)
@@ -557,13 +604,14 @@ def logmap_core(layout, cells):
     _, _, _, wlr_top = wlr.sheet.bbox()
     top_y = snap(core_y + wlr_top + TOP_GAP)
     cmp = Placed(sheet, cells["comparator"], DIODE_X, top_y)
-    x = cmp["ota"][0] - pins(cells["tgate"])["a"][0]
-    azc = Placed(sheet, cells["tgate"], snap(x), top_y - 4.2)
+    x = cmp["ota"][0] - pins(cells["tswitch"])["a"][0]
+    azc = Placed(sheet, cells["tswitch"], snap(x), top_y - 4.2)
     via1(sheet, *cmp["ota"])
     via1(sheet, *azc["a"])
     sheet.wire("met2", [cmp["ota"], azc["a"]], M2)
     via1(sheet, *cmp["cin"])
-    via1(sheet, *azc["b"])
+    # wide along x, since the switch's mid wire passes over b's pad
+    via1(sheet, *azc["b"], across=True)
     sheet.wire("met2", [cmp["cin"], (cmp["cin"][0], azc["b"][1]), azc["b"]], M2)
     via1(sheet, *cmp["az_cmp"])
     via1(sheet, *azc["ctl"])
@@ -582,6 +630,14 @@ def logmap_core(layout, cells):
         via1(sheet, *pin)
         sheet.via2(*pin)
     sheet.wire("met3", [wlr["pbias"], (wlr["pbias"][0], cmp["pbias"][1]), cmp["pbias"]], M3)
+
+    # hold of the az_cmp switch right to the pbias wire, clear of cin's drop
+    hold = azc["hold"]
+    step = (snap(hold[0] + 0.85), hold[1])
+    via1(sheet, *hold)
+    sheet.wire("met2", [hold, step], M2)
+    sheet.via2(*step)
+    sheet.wire("met3", [step, (wlr["pbias"][0], hold[1])], M3)
 
     # supplies: every rail out to two met2 spines on the right
     right = DIODE_X + 42.4
@@ -621,7 +677,7 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
-    for make in (tgate, vp_mux, diode_array, comparator, transconductor, pd_clamp):
+    for make in (tgate, tswitch, vp_mux, diode_array, comparator, transconductor, pd_clamp):
         sheet = make(layout)
         cells[sheet.name] = sheet
     cells["logmap_core"] = logmap_core(layout, cells)

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/crossings"
 CONFIG = OUT / "crossings.toml"
-BENCHES = ["comparator", "level_shift", "loops", "noise", "offset", "powerdown"]
+BENCHES = ["comparator", "level_shift", "cmp_shift", "loops", "noise", "offset", "powerdown"]
 
 # Every crossing becomes a corner of a configuration under build/crossings/ that
 # includes signoff/logmap.toml, so that signoff runs each bench there and judges
@@ -34,7 +34,8 @@ CROSSINGS = [
 def config_text():
     # crossing names must not clash with the locked corners, so each gets a prefix
     lines = ['include = "signoff/logmap.toml"', "",
-             "[[bench]]", 'name = "level_shift"', 'deck = "benches/level_shift.sp"']
+             "[[bench]]", 'name = "level_shift"', 'deck = "benches/level_shift.sp"', "",
+             "[[bench]]", 'name = "cmp_shift"', 'deck = "benches/cmp_shift.sp"']
     for name, process, vdda, vddd, temp, passives, _ in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "x_{name}"', f'process = "{process}"', f"vdd = {vdda}",
                   f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', f"params = {{vddd = {vddd}}}"]

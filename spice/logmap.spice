@@ -11,7 +11,9 @@
 * buffer is the first cell of the routed block's clock tree (a kit clkbuf_1 in front of it took
 * two thirds of every transient's CPU time and moved no code)
 Xenbuf en vss vss vddd vddd en_r sky130_fd_sc_hd__buf_1
-Xcmprx cmp_n vss vss vddd vddd cmp_r sky130_fd_sc_hd__inv_1
+* cmp_n is shifted into vddd before any gate there sees it. A vdda level on a
+* vddd inverter leaves it partly on through power-down whenever vddd is higher.
+Xcmpshift cmp_n vdda vddd vss cmp_r cmp_shift
 
 Ain [clk en_r cmp_r] [clk_d en_d cmp_d] seq_in
 Aseq [clk_d en_d cmp_d] [az_d az_cmp_d sel_in_d pd_n_d boost_d pre_d plate_zero_d plate_low_d plate_high_d plate_ref_d

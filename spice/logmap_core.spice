@@ -15,7 +15,7 @@ Xaz vo1 vm az vdda vss tgate
 Xplate lad_low lad_zero lad_ref lad_high plate plate_low plate_zero plate_ref plate_high vdda vss plate_driver
 
 Xcmp cin ota cmp_n vdda vss nbias pbias pd_n az_cmp clamp comparator
-Xazcmp ota cin az_cmp vdda vss tgate
+Xazcmp ota cin az_cmp pbias vdda vss tswitch
 
 * power-down clamp of vo1, and of vm through az
 XMclampinvn pd pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

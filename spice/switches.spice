@@ -28,3 +28,17 @@ Xzero lad_zero plate plate_zero vdda vss tgate
 Xref lad_ref plate plate_ref vdda vss tgate
 Xhigh lad_high plate plate_high vdda vss tgate
 .ends plate_driver
+
+.subckt tswitch a b ctl hold vdda vss
+* two tgates in series, the middle held at hold while open
+* Open, the inner pair keeps b against hold rather than against a railed a,
+* with its nfet's source well above vss, so b hardly leaks. The hold pfet
+* turns on only a threshold below hold, after the series nfets are off.
+XMinvn ctl_n ctl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp ctl_n ctl vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoutn a ctl mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoutp a ctl_n mid vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinn mid ctl b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinp mid ctl_n b vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold mid ctl hold vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tswitch

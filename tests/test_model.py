@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -19,6 +20,7 @@ TYPICAL = CASES / "model_parameters_typical.txt"
 SETTING = {"vdd": 1.8, "vddd": 1.8}
 # the model's codes at the five currents that the bench printed with the typical file
 TYPICAL_CODES = [10, 68, 126, 182, 240]
+TRIP_FAULT = ROOT / "tests/faults/model_trip_in_every_phase.patch"
 
 
 class Echoed(unittest.TestCase):
@@ -493,6 +495,52 @@ class Model(unittest.TestCase):
 
     def test_unknown_parameter_is_refused(self):
         self.refused(self.edited(lambda text: text + "gain 2\n"))
+
+    def slow_fall_at_opening(self):
+        # A hold step of -0.1 mV draws 20 pA from vo1, so vo1 falls at 1 V/s as az_cmp opens, and
+        # the comparator's level, sampled with 20 uV of noise, lands microvolts from it.
+        def change(text):
+            lines = [line.replace(" 2 0 0", " 2 -1e-4 -1e-4") if line.startswith("hold_") else line
+                     for line in text.splitlines()]
+            return "\n".join(lines).replace("noise_cmp_rms 0\n", "noise_cmp_rms 2e-5\n") + "\n"
+        return self.edited(change)
+
+    def ramp_misses(self, vvp):
+        """Conversions of a ramp that leave the ideal code, with the look-ups outside the table."""
+        currents = model.ramp(100)
+        lines, outside, _ = model.simulate(vvp, self.slow_fall_at_opening(), currents, self.folder / "opening.txt")
+        misses = []
+        for (_, amps), line in zip(currents, lines):
+            exact = 64 * 0.026 * math.log(amps / 250e-12) / 0.05 + 3.2e-6 / model.CLOCK
+            # Either code is taken within 0.1 LSB of a step, well above the 0.006 LSB that 20 uV of
+            # comparator noise moves the trip on a slope of 3.1 mV a clock.
+            if not math.floor(exact - 0.1) <= int(line[2]) <= math.floor(exact + 0.1):
+                misses.append((amps, int(line[2]), exact))
+        return misses, outside
+
+    def test_no_false_trip_at_the_opening_of_az_cmp(self):
+        misses, outside = self.ramp_misses(self.vvp)
+        self.assertEqual(misses, [])
+        self.assertEqual(outside, 0)
+
+    def test_trip_predicted_in_every_phase_is_caught(self):
+        self.assertTrue(TRIP_FAULT.read_text().startswith("Deliberate test bug"))
+        folder = Path(tempfile.mkdtemp(prefix="logmap_fault_"))
+        self.addCleanup(shutil.rmtree, folder)
+        source = folder / "model/logmap_model.sv"
+        source.parent.mkdir()
+        shutil.copy(ROOT / "model/logmap_model.sv", source)
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(TRIP_FAULT)], cwd=folder, check=True)
+        self.assertNotEqual(source.read_text(), (ROOT / "model/logmap_model.sv").read_text())
+        vvp = model.compile_model(folder / "icarus", SETTING, source)
+
+        try:
+            misses, outside = self.ramp_misses(vvp)
+        except model.ModelError:
+            return
+        zeros = sum(code == 0 for _, code, _ in misses)
+        self.assertTrue(zeros or outside,
+                        f"the patched model read {len(misses)} codes off the ideal, none of them 0, and no look-up outside")
 
 
 if __name__ == "__main__":

@@ -118,5 +118,51 @@ class FrameWindow(unittest.TestCase):
         self.assertGreater(power.STOP, self.windows()["vdda_frame_a"][2])
         self.assertLess(power.CODE_READ, converter.edge(converter.code_clock(2)))
 
+
+class HoldWindow(unittest.TestCase):
+    def measures(self, vddd=1.8):
+        trip, average = power.hold_measures(vddd)
+        found = re.match(r"meas tran t_trip when v\((\S+)\)=(\S+) rise=1 td=(\S+)$", trip)
+        window = re.match(r"meas tran vddd_hold_a avg i\((\w+)\) from=\$&t_trip to=(\S+)$", average)
+        self.assertIsNotNone(found)
+        self.assertIsNotNone(window)
+        return found.groups(), window.groups()
+
+    def test_window_is_the_second_de_integration(self):
+        # de-integration of frame 2 runs from edge 1154 to edge 1410
+        (net, level, search), (supply_name, end) = self.measures()
+        self.assertEqual((net, supply_name), ("xdut.cmp_r", "vddd"))
+        self.assertAlmostEqual(float(level), 0.9, places=9)
+        self.assertAlmostEqual(float(search), converter.edge(1154), places=12)
+        self.assertAlmostEqual(float(end), converter.edge(1410), places=12)
+        self.assertAlmostEqual(float(end) - float(search), 256 * converter.CLOCK, places=12)
+
+    def test_trip_level_follows_vddd(self):
+        (_, level, _), _ = self.measures(1.62)
+        self.assertAlmostEqual(float(level), 0.81, places=9)
+
+    def test_window_lies_in_the_run(self):
+        _, (_, end) = self.measures()
+        self.assertLess(float(end), power.STOP)
+
+    def test_known_current(self):
+        trip = converter.edge(1154 + 100)
+        self.assertAlmostEqual(power.hold_current_na({"t_trip": trip, "vddd_hold_a": -12.5e-9}), 12.5, places=9)
+
+    def test_wrong_sign_is_refused(self):
+        with self.assertRaises(ValueError):
+            power.hold_current_na({"t_trip": converter.edge(1254), "vddd_hold_a": 12.5e-9})
+
+    def test_missing_measure_is_refused(self):
+        for values in ({"vddd_hold_a": -12.5e-9}, {"t_trip": converter.edge(1254)}, {}):
+            with self.assertRaises(converter.RunError):
+                power.hold_current_na(values)
+
+    def test_trip_outside_de_integration_is_refused(self):
+        for trip in (converter.edge(1100), converter.edge(1154), converter.edge(1410), converter.edge(1500)):
+            with self.assertRaises(converter.RunError):
+                power.hold_current_na({"t_trip": trip, "vddd_hold_a": -12.5e-9})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -152,7 +152,7 @@ The benches of `signoff/logmap.toml`:
 | offset, loops, noise, powerdown, comparator | plain ngspice decks |
 | model | block benches for the model's parameters, the real-number model over a ramp of 16000 conversions, and one transistor transient of five frames that the model repeats (`doc/model.rst`) |
 | sequencer | the self-checking testbench around the model (`tests/sequencer/logmap_model_tb.sv`) |
-| reset | the synthesised sequencer in Icarus with the kit's cell models, every input unknown until en is low |
+| reset | the routed sequencer in Icarus with the kit's cell models, en driven low while clk and cmp are still unknown |
 | flow | the kit's OpenROAD flow on the sequencer, then OpenSTA at its slow and fast corners (`doc/sequencer.rst`) |
 
 CI (`.ci/run`) installs what is missing, builds everything from source and runs `make test`. It aims at 30 minutes on 8 cores.
@@ -188,6 +188,7 @@ Other targets, run once outside CI: `make dc-check` (the DC estimate of the code
 - `doc/crossings.rst`: the blocks at the crossings of the specification's ranges
 - `doc/offset_200.rst`: the 200-sample offset run
 - `doc/frame.rst`: the conversion frame's clock counts and where each bench reads
+- `doc/transient_cost.rst`: what sets a converter transient's CPU time
 - `doc/sweep.rst`: the transistor sweep over the range beside the model
 - `doc/time_reversal.rst`: codes with and without Icarus's time-reversal message
 - `doc/failure_*.rst`: design failures met on the way, with cause and fix

@@ -2,14 +2,14 @@
 
 Hebel-Logmap is a logarithmic current-input analog-to-digital converter on SKY130 for the envelope channels of hearing aids and cochlear implants. It converts an input current of 350 pA to 350 nA into an 8-bit code proportional to ln(I_in / I_ref), 312.5 times a second from a 160 kHz clock. The converter is dual-slope and its code is a ratio of PTAT steps through one subthreshold transconductor, so the tail current, C_int and the transconductor's linear range divide out. The transconductor and the comparator each auto-zero in a loop of their own at every wake, and the first code after enable is valid 5.62 ms later.
 
-The IP contains the analog core (input and reference pnps, the ladder of four pnps, the transconductor, the comparator and the transmission-gate switches), the bias, the integrator's capacitors, eleven level shifters into vdda, and the conversion sequencer in sky130_fd_sc_hd cells.
+The IP contains the analog core (input and reference pnps, the ladder of four pnps, the transconductor, the comparator and the transmission-gate switches), the bias, the integrator's capacitors, eleven level shifters into vdda and one into vddd for the comparator's output, and the conversion sequencer in sky130_fd_sc_hd cells.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdda | supply | analog supply |
-| vddd | supply | sequencer and level-shifter input supply |
+| vddd | supply | sequencer, level-shifter inputs and the comparator's level shifter |
 | vss | supply | ground |
 | iin | input | input current, sunk by the input pnp |
 | iref | input | reference current, sunk by the reference pnp |
@@ -107,6 +107,8 @@ Open on the pending list of the sign-off:
 - sequencer_glitch_and_reset: the sequencer testbench's cmp glitch misses the window between the trip and the next clock edge, and the reset test lowers en as clk and cmp become known, samples at points only and runs on a separate Yosys netlist, so a latch that toggles on a second cmp edge and a synchronously reset sequencer would pass (Design review findings, DR31); no mutant of either is kept yet
 - model_trip_test: no unit test holds the model's false trip at the opening of az_cmp, fixed in the model (False trips in the model); the ideal and typical model tests pass with the fix but were not run against the model before it
 <!-- end of rows -->
+
+With en low at fast, 70 C and vdda at 1.98 V, the converter draws 6.55 nA from vdda alone and 6.94 nA (vddd at 1.62 V) or 7.24 nA (vddd at 1.98 V) from vdda and vddd together. With vdda at 1.62 V and vddd at 1.98 V the two figures are 4.73 nA and 5.43 nA. They come from the powerdown bench run by hand through signoff sim on the extracted cells on 2026-12-24 (rows powerdown_current and sleep_current, see Sleep current through the comparator receiver).
 
 ## Curves
 
