@@ -76,7 +76,9 @@ signoff: build layout
 	cat build/signoff_core.txt; \
 	test $$converter -eq 0 -a $$drawn -eq 0
 
-test: build unit sequencer signoff
+# the unit tests and the sequencer's testbench take a core each beside the sign-off
+test: build layout
+	@$(MAKE) --no-print-directory -j 3 unit sequencer signoff
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 

@@ -149,6 +149,15 @@ def stepped(start, steps):
     return " ".join(f"{time:.9g} {amps:.6g}" for time, amps in points)
 
 
+def clock_lines():
+    """The event-driven clock of the logmap top, rising at every multiple of CLOCK."""
+    return [
+        "Vclk_control clk_control 0 0",
+        "Aclk clk_control clk clock",
+        f".model clock d_osc(cntl_array=[-1 1] freq_array=[{1 / CLOCK:.9g} {1 / CLOCK:.9g}] duty_cycle=0.5 init_phase=180)",
+    ]
+
+
 def stimulus(vdd, vddd, currents, steps=(), bias_steps=()):
     """Supplies, clock, enable and the three bench currents.
 
@@ -161,8 +170,7 @@ def stimulus(vdd, vddd, currents, steps=(), bias_steps=()):
         f"Vddd vddd 0 {vddd:g}",
         f"Ven en_source 0 pulse(0 {vddd:g} {ENABLE_AT:g} 5n 5n 1 2)",
         "Ren en_source en 1k",
-        f"Vclk clk_source 0 pulse(0 {vddd:g} 0 5n 5n {CLOCK / 2 - 5e-9:.6g} {CLOCK:g})",
-        "Rclk clk_source clk 1k",
+        *clock_lines(),
         f"Iin 0 iin pwl({stepped(currents['iin'], steps)})",
         f"Iiref 0 iref pwl({stepped(currents['iref'], ())})",
         f"Iibias 0 ibias pwl({stepped(currents['ibias'], bias_steps)})",

@@ -112,9 +112,11 @@ def run(folder, text):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "deck.sp").write_text(text)
     with converter.Slot(), open(folder / "run.log", "w") as log_file:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     log = (folder / "run.log").read_text()
-    if done.returncode or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
+    if os.waitstatus_to_exitcode(status) or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
         raise ModelError(f"ngspice failed in {folder}: see run.log")
     return log
 
@@ -800,16 +802,20 @@ def block_benches(setting, pool, static_job):
     levels, vbe, capacitance = static
     vaz = levels["vaz"]
     swing = swing_levels(vaz, setting["vdd"])
-    curve_jobs = [pool.submit(run, folder / f"curve_{index}", curve_deck(setting, vaz, amps))
-                  for index, amps in enumerate(COMMON_CURRENTS)]
-    noise_job = pool.submit(run, folder / "noise", noise_deck(setting, vaz))
+    # longest chains first: the reference curve ahead of the comparator bench, then the steps
+    reference = COMMON_CURRENTS.index(I_REF)
+    order = [reference] + [index for index in range(len(COMMON_CURRENTS)) if index != reference]
+    jobs = {reference: pool.submit(run, folder / f"curve_{reference}", curve_deck(setting, vaz, COMMON_CURRENTS[reference]))}
     steps = {current: pool.submit(run, folder / name, steps_deck(setting, vaz, current))
-             for name, current in (("steps", I_REF), ("steps_full", FULL_SCALE))}
-    curves = [read_curve(folder / f"curve_{index}", job.result(), vaz, setting["vdd"])
-              for index, job in enumerate(curve_jobs)]
+             for name, current in (("steps_full", FULL_SCALE), ("steps", I_REF))}
+    jobs.update((index, pool.submit(run, folder / f"curve_{index}", curve_deck(setting, vaz, COMMON_CURRENTS[index])))
+                for index in order[1:])
+    curve_jobs = [jobs[index] for index in range(len(COMMON_CURRENTS))]
+    noise_job = pool.submit(run, folder / "noise", noise_deck(setting, vaz))
 
-    # the de-integration slope from the curve with vp on the reference diode at vo1 = vaz
-    common, rows = min(curves, key=lambda item: abs(item[0]))
+    # the de-integration slope from the curve with vp on the reference diode at vo1 = vaz; the
+    # comparator bench needs only that curve, so it starts before the others end
+    common, rows = read_curve(folder / f"curve_{reference}", curve_jobs[reference].result(), vaz, setting["vdd"])
     u_rows = rows[swing.index(0.0)]
 
     def curve_at(value):
@@ -820,6 +826,10 @@ def block_benches(setting, pool, static_job):
         raise ModelError("the transconductor does not de-integrate at -V_N")
     slopes = [slope * factor for factor in SLOPE_FACTORS]
     trips = pool.submit(run, folder / "comparator", comparator_deck(setting, vaz, slopes))
+    curves = [read_curve(folder / f"curve_{index}", job.result(), vaz, setting["vdd"])
+              for index, job in enumerate(curve_jobs)]
+    if min(curves, key=lambda item: abs(item[0]))[0] != common:
+        raise ModelError("the curve at the reference current is not the one nearest the reference diode")
     steps[I_REF].result()
     wave = read_steps(folder / "steps")
     tables = residual(wave, vbe, capacitance, I_REF)
@@ -845,7 +855,8 @@ def main():
     reads, steps, compared = code_sequence()
     names = [name for name, _ in reads]
 
-    with ThreadPoolExecutor(max_workers=converter.workers()) as pool:
+    # more threads than cores, so that a run waits on a slot rather than on a thread
+    with ThreadPoolExecutor(max_workers=2 * converter.workers() + 4) as pool:
         transistors = pool.submit(transistor_codes, setting, reads, steps)
         static = pool.submit(run, folder / "static", static_deck(setting))
         lines, printed = block_benches(setting, pool, static)
@@ -857,18 +868,22 @@ def main():
             + "\n".join(lines) + "\n")
         vvp = compile_model(folder / "icarus", setting)
 
+        # the three model runs are independent, so they run side by side
         currents = ramp()
-        record, ramp_outside, ramp_peak = simulate(vvp, parameter_file, currents, folder / "icarus/ramp.txt")
+        ramp_job = pool.submit(simulate, vvp, parameter_file, currents, folder / "icarus/ramp.txt")
+        sequence_job = pool.submit(simulate, vvp, parameter_file, [], folder / "icarus/sequence.txt",
+                                   sequence=model_sequence(CURRENTS[0], reads, steps))
+        sweep_job = pool.submit(sweep_codes, vvp, parameter_file, folder / "icarus")
+        record, ramp_outside, ramp_peak = ramp_job.result()
         record_file = folder / "model_record.txt"
         record_file.write_text(f"# model codes over the ramp, {corner}, seed {SEED}\n"
                                + "".join(f"{direction} {amps} {code}\n" for direction, amps, code in record))
         figures = analyse(record_file)
         resolution = ideal_figures(currents)
 
-        sequence, sequence_outside, sequence_peak = simulate(
-            vvp, parameter_file, [], folder / "icarus/sequence.txt", sequence=model_sequence(CURRENTS[0], reads, steps))
+        sequence, sequence_outside, sequence_peak = sequence_job.result()
         model_codes = dict(zip(names, (int(line[2]) for line in sequence)))
-        swept, sweep_outside, sweep_peak = sweep_codes(vvp, parameter_file, folder / "icarus")
+        swept, sweep_outside, sweep_peak = sweep_job.result()
         (folder / "model_sweep.txt").write_text(
             f"# model codes at the currents of scripts/sweep.py, {corner}, seed {SEED}; written by benches/model.py\n"
             + "".join(f"{amps:.6g} {code}\n" for amps, code in swept))

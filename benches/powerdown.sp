@@ -5,8 +5,10 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Ven en_source 0 0
 Ren en_source en 1k
-Vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 3.12u 6.25u)
-Rclk clk_source clk 1k
+* clock as in the converter benches, an event-driven node
+Vclk_control clk_control 0 0
+Aclk clk_control clk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[160e3 160e3] duty_cycle=0.5 init_phase=180)
 
 * bench currents stay on, so the power-down clamps carry them
 Iin 0 iin 350n

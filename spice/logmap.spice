@@ -7,16 +7,17 @@
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logmap_cosim.vvp"]
 
 .subckt logmap vdda vddd vss iin iref ibias clk en code0 code1 code2 code3 code4 code5 code6 code7 valid over
-* enable and comparator receivers; clk goes straight to the sequencer's clock port, whose root
-* buffer is the first cell of the routed block's clock tree (a kit clkbuf_1 in front of it took
-* two thirds of every transient's CPU time and moved no code)
+* clk is an event-driven node straight into the sequencer's clock port, whose root buffer is
+* the first cell of the routed block's clock tree. Each analog clock edge cut the time step to
+* picoseconds, which took three quarters of every transient's time points and moved no code.
+* enable and comparator receivers
 Xenbuf en vss vss vddd vddd en_r sky130_fd_sc_hd__buf_1
 * cmp_n is shifted into vddd before any gate there sees it. A vdda level on a
 * vddd inverter leaves it partly on through power-down whenever vddd is higher.
 Xcmpshift cmp_n vdda vddd vss cmp_r cmp_shift
 
-Ain [clk en_r cmp_r] [clk_d en_d cmp_d] seq_in
-Aseq [clk_d en_d cmp_d] [az_d az_cmp_d sel_in_d pd_n_d boost_d pre_d plate_zero_d plate_low_d plate_high_d plate_ref_d
+Ain [en_r cmp_r] [en_d cmp_d] seq_in
+Aseq [clk en_d cmp_d] [az_d az_cmp_d sel_in_d pd_n_d boost_d pre_d plate_zero_d plate_low_d plate_high_d plate_ref_d
 + clamp_d valid_d over_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d] seq_logic
 Aout [az_d az_cmp_d sel_in_d pd_n_d boost_d pre_d plate_zero_d plate_low_d plate_high_d plate_ref_d
 + clamp_d valid_d over_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d]
@@ -67,6 +68,5 @@ Xbias ibias pbias ipre pre pd_n boost lad_low lad_zero lad_ref lad_high vdda vss
 Xcaps vo1 vm cin plate lad_low lad_zero lad_ref lad_high vss integrator
 
 * wire load estimates
-Cwclk clk vss 5f
 Cwcmp cmp_r vss 3f
 .ends logmap
