@@ -59,6 +59,12 @@ def edge(clocks):
     return (math.floor(ENABLE_AT / CLOCK + 1e-9) + clocks) * CLOCK
 
 
+def falling_edge(clocks):
+    """The falling clock edge before a rising edge. No output of the sequencer moves there, so a
+    supply average between two of them holds every switching edge wholly or not at all."""
+    return edge(clocks) - CLOCK / 2
+
+
 def read_time(frame=1):
     return edge(code_clock(frame) + READ_CLOCKS)
 
@@ -180,14 +186,14 @@ def stimulus(vdd, vddd, currents, steps=(), bias_steps=()):
     return lines
 
 
-def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=(), bias_steps=()):
+def deck(setting, currents, stop, steps=(), temp=None, measures=(), saved=(), bias_steps=(), max_step=1e-6):
     code = " ".join(f"code{bit}" for bit in range(CODE_BITS))
     half = setting["vddd"] / 2
     lines = ["* converter run", *header_lines(setting["header"], temp), f".include {setting['netlist']}", top_level(setting["netlist"])]
     lines += stimulus(setting["vdd"], setting["vddd"], currents, steps, bias_steps)
     lines += [f"Xdut vdda vddd 0 iin iref ibias clk en {code} valid over logmap", ".control"]
     lines.append("save v(en) v(valid) v(over) " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS)) + " " + " ".join(saved))
-    lines.append(f"tran 1u {stop:.6g}")
+    lines.append(f"tran {max_step:.3g} {stop:.6g}")
     lines += [f"meas tran t_enable when v(en)={half:g} rise=1", f"meas tran t_valid when v(valid)={half:g} rise=1"]
     lines += list(measures)
     lines += [".endc", ".end"]

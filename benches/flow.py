@@ -86,7 +86,10 @@ def worst_slacks(reports):
 
 
 def run(command, folder, log, **settings):
-    environment = dict(os.environ, **{key: str(value) for key, value in settings.items()})
+    # A make above this bench (make -j) passes its job server down in MAKEFLAGS, and the
+    # flow's makefile is not safe in parallel, so the flow starts from a clean make state.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment.update((key, str(value)) for key, value in settings.items())
     with open(folder / log, "w") as output:
         done = subprocess.run(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode:

@@ -42,6 +42,7 @@ CONTROLS = ["pd_n", "pre", "boost", "az", "az_cmp", "sel_in", "plate_zero", "pla
 
 # block bench grids
 CURVE_STEP = 4e-3
+CURVE_PARTS = 3
 U_LOW = -0.35
 # below vo1's top level by this much, so that auto-zero from any vo1 in the table stays in it
 U_BELOW_TOP = 0.05
@@ -206,9 +207,10 @@ def u_low(vaz, vdd):
     return min(U_LOW, -top - U_BELOW_TOP)
 
 
-def curve_deck(setting, vaz, amps):
-    """The transconductor's output current into vo1 against u, at each level of vo1, with vp on the
-    input diode at amps, so that vp's level is that of a conversion at that current."""
+def curve_deck(setting, vaz, amps, levels=None):
+    """The transconductor's output current into vo1 against u, at each level of vo1 (or at the
+    levels given by their indices), with vp on the input diode at amps, so that vp's level is that
+    of a conversion at that current."""
     vdd = setting["vdd"]
     on = {"pd_n": vdd, "az_cmp": vdd, "plate_zero": vdd, "sel_in": vdd}
     currents = {"iin": f"{amps:g}", "iref": f"{I_REF:g}", "ibias": f"{I_BIAS:g}"}
@@ -219,6 +221,8 @@ def curve_deck(setting, vaz, amps):
     high = vaz + U_ABOVE_VAZ
     low = u_low(vaz, vdd)
     for index, swing in enumerate(swing_levels(vaz, vdd)):
+        if levels is not None and index not in levels:
+            continue
         lines += [f"alter vvo1 dc = {vaz + swing:.6f}",
                   f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = {vaz:.6f} + $common - ({low:.6f}) + {CURVE_STEP / 2:g}",
                   f"dc vvm $&low $&high {CURVE_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
@@ -229,10 +233,21 @@ def curve_deck(setting, vaz, amps):
 def read_curve(folder, log, vaz, vdd):
     """One common-mode level's curves as (common, [(u rising, current), ...]) with u = vp - vm
     against their levels in auto-zero."""
-    common = require(echoed(log, "common"), ["level"], "curve bench")[0]
+    return read_curve_parts([(folder, log)], vaz, vdd)
+
+
+def read_curve_parts(parts, vaz, vdd):
+    """read_curve over the (folder, log) of decks that each swept some of the levels of vo1."""
+    commons = {require(echoed(log, "common"), ["level"], "curve bench")[0] for _, log in parts}
+    if len(commons) != 1:
+        raise ModelError(f"the parts of a curve bench read different common levels: {sorted(commons)}")
+    common = commons.pop()
     rows = []
     for index, swing in enumerate(swing_levels(vaz, vdd)):
-        data = numpy.loadtxt(Path(folder) / f"curve_{index}.txt", skiprows=1)
+        paths = [Path(folder) / f"curve_{index}.txt" for folder, _ in parts if (Path(folder) / f"curve_{index}.txt").exists()]
+        if len(paths) != 1:
+            raise ModelError(f"curve {index}: {len(paths)} parts wrote it")
+        data = numpy.loadtxt(paths[0], skiprows=1)
         if data.ndim != 2 or data.shape[1] != 4:
             raise ModelError(f"curve {index}: unexpected columns")
         vm, vo1, current = data[:, 1], data[:, 2], data[:, 3]
@@ -802,20 +817,29 @@ def block_benches(setting, pool, static_job):
     levels, vbe, capacitance = static
     vaz = levels["vaz"]
     swing = swing_levels(vaz, setting["vdd"])
-    # longest chains first: the reference curve ahead of the comparator bench, then the steps
+    # Each common mode's sweeps are split over a few decks, which read the same data as one deck
+    # since every dc sweep starts from its own operating point. The reference curve goes first,
+    # since the comparator bench waits for it, then the steps, the longest runs.
     reference = COMMON_CURRENTS.index(I_REF)
     order = [reference] + [index for index in range(len(COMMON_CURRENTS)) if index != reference]
-    jobs = {reference: pool.submit(run, folder / f"curve_{reference}", curve_deck(setting, vaz, COMMON_CURRENTS[reference]))}
+    shares = [list(part) for part in numpy.array_split(range(len(swing)), CURVE_PARTS)]
+
+    def submit_curve(index):
+        return [(folder / f"curve_{index}_{part}",
+                 pool.submit(run, folder / f"curve_{index}_{part}", curve_deck(setting, vaz, COMMON_CURRENTS[index], levels)))
+                for part, levels in enumerate(shares)]
+
+    jobs = {reference: submit_curve(reference)}
     steps = {current: pool.submit(run, folder / name, steps_deck(setting, vaz, current))
              for name, current in (("steps_full", FULL_SCALE), ("steps", I_REF))}
-    jobs.update((index, pool.submit(run, folder / f"curve_{index}", curve_deck(setting, vaz, COMMON_CURRENTS[index])))
-                for index in order[1:])
-    curve_jobs = [jobs[index] for index in range(len(COMMON_CURRENTS))]
+    jobs.update((index, submit_curve(index)) for index in order[1:])
     noise_job = pool.submit(run, folder / "noise", noise_deck(setting, vaz))
 
-    # the de-integration slope from the curve with vp on the reference diode at vo1 = vaz; the
-    # comparator bench needs only that curve, so it starts before the others end
-    common, rows = read_curve(folder / f"curve_{reference}", curve_jobs[reference].result(), vaz, setting["vdd"])
+    def curve_result(index):
+        return read_curve_parts([(path, job.result()) for path, job in jobs[index]], vaz, setting["vdd"])
+
+    # the de-integration slope from the curve with vp on the reference diode at vo1 = vaz
+    common, rows = curve_result(reference)
     u_rows = rows[swing.index(0.0)]
 
     def curve_at(value):
@@ -826,8 +850,7 @@ def block_benches(setting, pool, static_job):
         raise ModelError("the transconductor does not de-integrate at -V_N")
     slopes = [slope * factor for factor in SLOPE_FACTORS]
     trips = pool.submit(run, folder / "comparator", comparator_deck(setting, vaz, slopes))
-    curves = [read_curve(folder / f"curve_{index}", job.result(), vaz, setting["vdd"])
-              for index, job in enumerate(curve_jobs)]
+    curves = [curve_result(index) for index in range(len(COMMON_CURRENTS))]
     if min(curves, key=lambda item: abs(item[0]))[0] != common:
         raise ModelError("the curve at the reference current is not the one nearest the reference diode")
     steps[I_REF].result()

@@ -24,13 +24,14 @@ LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 SCRIPTS = converter.ROOT / "scripts"
 ROUTED = converter.ROOT / "build/flow"
+SUPPLY_STEP = 100e-9
 
 
 def frame_measures():
     """Averages over the first frame's auto-zero and the next frame's integration and de-integration."""
-    start = converter.edge(AUTOZERO_START)
-    autozero_end = converter.edge(AUTOZERO_END)
-    frame_end = converter.edge(AUTOZERO_START + converter.FRAME_CLOCKS)
+    start = converter.falling_edge(AUTOZERO_START)
+    autozero_end = converter.falling_edge(AUTOZERO_END)
+    frame_end = converter.falling_edge(AUTOZERO_START + converter.FRAME_CLOCKS)
     return [
         f"meas tran vdda_frame_a avg i(vdda) from={start:.9g} to={frame_end:.9g}",
         f"meas tran vddd_frame_a avg i(vddd) from={start:.9g} to={frame_end:.9g}",
@@ -42,7 +43,7 @@ def hold_measures(vddd):
     """vddd's average through HOLD of the second frame, from the trip that the sequencer sees to
     the end of de-integration."""
     start = converter.edge(DEINTEGRATE_START)
-    end = converter.edge(DEINTEGRATE_END)
+    end = converter.falling_edge(DEINTEGRATE_END)
     return [
         f"meas tran t_trip when v({TRIP})={vddd / 2:g} rise=1 td={start:.9g}",
         f"meas tran vddd_hold_a avg i(vddd) from=$&t_trip to={end:.9g}",
@@ -58,8 +59,10 @@ def hold_current_na(values):
 
 def transistor_frame(setting):
     measures = converter.read_code(setting, "frame", CODE_READ) + frame_measures() + hold_measures(setting["vddd"])
+    # Supply averages need steps well under a clock. At the 1 us steps that the code benches take
+    # between clock events, vddd's average over auto-zero read 0.34 nA flowing back into the supply.
     text = converter.deck(setting, {"iin": I_IN, "iref": I_REF, "ibias": I_BIAS}, STOP,
-                          measures=measures, saved=["i(vdda)", "i(vddd)", f"v({TRIP})"])
+                          measures=measures, saved=["i(vdda)", "i(vddd)", f"v({TRIP})"], max_step=SUPPLY_STEP)
     values = converter.measures(converter.run(setting["folder"] / "frame", text))
     valid_at = converter.value(values, "t_valid")
     if not 0 < valid_at < CODE_READ:

@@ -43,7 +43,7 @@ The analog state is brought up to date at every rising clock edge and at every c
 Parameters and their block benches
 ----------------------------------
 
-``benches/model.py`` measures every parameter at the corner that signoff sets, on the netlist of ``$SIGNOFF_NETLIST`` (logmap_core, bias, integrator and level_shift, extracted when signoff runs on layout), with the bench sources of ``benches/converter.py`` on iin, iref and ibias (1 TOhm and 1 pF each). The static bench holds every control pin by a source through 1 kOhm. The two transient benches drive each control as ``spice/logmap.spice`` does, from a vddd source through 1 kOhm, a kit buffer (sky130_fd_sc_hd__buf_1) and the level shifter, at the sequencer's clock edges. The switch edges, their overlap and their charge then are those of the converter. At typical the first half's V_M, averaged over its 64 clocks, came out at 69.9 mV with ideal control sources and at 68.4 mV through the buffers and level shifters, against a first step of vm of 68.3 mV in a converter transient at 11.1 nA. The 1.5 mV is worth 2 LSB. Each bench runs in a folder of its own under ``$SIGNOFF_DIR``.
+``benches/model.py`` measures every parameter at the corner that signoff sets, on the netlist of ``$SIGNOFF_NETLIST`` (logmap_core, bias, integrator and level_shift, extracted when signoff runs on layout), with the bench sources of ``benches/converter.py`` on iin, iref and ibias (1 TOhm and 1 pF each). The static bench holds every control pin by a source through 1 kOhm. The two transient benches drive each control as ``spice/logmap.spice`` does, from a vddd source through 1 kOhm, a kit buffer (sky130_fd_sc_hd__buf_1) and the level shifter, at the sequencer's clock edges. The switch edges, their overlap and their charge then are those of the converter. At typical the first half's V_M, averaged over its 64 clocks, came out at 69.9 mV with ideal control sources and at 68.4 mV through the buffers and level shifters, against a first step of vm of 68.3 mV in a converter transient at 11.1 nA. The 1.5 mV is worth 2 LSB. Each bench runs in a folder of its own under ``$SIGNOFF_DIR``. The fifteen DC sweeps of each common level are split over three decks, five levels of vo1 each, which run side by side. Every ``dc`` sweep starts from an operating point of its own, so the split reads the same data as one deck: two sweeps run alone in a deck of their own read the same currents to the last digit as in the whole deck of the CI run of commit e5dbd50 (typical, 250 pA, 2026-12-24). The curve at 250 pA runs first, since the comparator bench needs its de-integration slope and starts as soon as it is in.
 
 ============================ ========================================================== =====================
 Parameter                    Meaning                                                    Block bench
@@ -53,8 +53,8 @@ vaz                          vo1 where the transconductor's output is zero with 
 vbe_ln_start, vbe_ln_step,   input diode voltage against ln(current), 100 pA to 3 uA,   static (operating
 vbe                          15 points a decade; V_d and n U_T come from it             points)
 u_start, u_step, common,     output current into vo1 against u from -0.35 V to vaz +    curve (DC sweeps,
-swing, curve                 0.05 V in 4 mV steps, at up to fifteen levels of vo1 from  one deck a level of
-                             0 V to vdda - 0.2 V, with vp on the input diode at 100 pA, common)
+swing, curve                 0.05 V in 4 mV steps, at up to fifteen levels of vo1 from  three decks a level
+                             0 V to vdda - 0.2 V, with vp on the input diode at 100 pA, of common)
                              250 pA, 1.5, 10, 60, 350 nA and 1 uA; its slope against
                              vo1 is the output conductance
 c_integrate, c_az            capacitance of vo1 with vm and cin floating, and of vm     static (AC, 1 MHz)

@@ -24,3 +24,11 @@ Event-driven clock
 With the buffer gone, the clock's source edges still set most of the step. A pulse source registers a breakpoint at each corner of its 5 ns edges, and ngspice restarts the step at a tenth of the edge and doubles it from there, so a 1.2 ms stretch of the 350 pA deck at typical took 42 time points a clock, 32 of them at the two edges, where nothing analog moves. clk now is an event-driven node from a d_osc source straight into the sequencer's clock port, with no adc_bridge, so an edge is an event that changes no analog node, and the same stretch took 6.8 points a clock (8.3 s of CPU against about 35 s). A d_osc driving a dac_bridge into the old analog pin gave no gain, since the bridge's ramp registers breakpoints of its own.
 
 The digital edges rise at every multiple of the clock period, 3.5 ns before the adc_bridge used to pass the analog edge at half of vddd, which moves a trip against the clock by 0.0006 LSB. The convert bench read the same first and second codes at all five currents, the same recovery codes and the same tail V_SD at typical, slow_cold and fast_hot with either clock, at 5.8 CPU minutes against 22.0 at typical. Both sets of runs were ``signoff sim signoff/logmap.toml convert`` on 2026-12-24 with other runs beside them, the analog clock in the CI run of the parent commit and the event-driven one on the present tree. The power-down bench read a sleep current of 5.13 to 7.26 nA over its four supply points at fast_hot, against 5.12 to 7.24 nA before.
+
+Supply averages take steps far shorter than a clock. With the event-driven clock the solver takes 1 us steps between events, and the power bench's average of vddd over the first auto-zero read 0.34 nA flowing back into the supply (0.73 nA with the windows moved to the falling edges), although the codes did not move. The same deck with a maximum step of 100 ns read 0.157 nA drawn, against 0.153 nA with the analog clock, and 0.271 and 0.264 nA over the frame and through HOLD against 0.209 and 0.159 nA. A time point forced at each window edge did not help. The power bench therefore runs with a maximum step of 100 ns, and its windows run between falling clock edges, where no output of the sequencer moves (``signoff sim signoff/logmap.toml power --corner typical`` and copies of its deck, 2026-12-24).
+
+Model bench
+-----------
+
+The model bench's DC sweeps of the transconductor's curve take most of its CPU time: about 150 s a deck at typical and fast_hot and 250 to 610 s at slow_cold, against 190 s for each of its two step transients (``cpu_seconds`` of the CI run of commit e5dbd50). Many points of each sweep need ngspice's dynamic gmin stepping after Newton fails from the point before (144 times in the 250 pA deck at typical, 1530 at slow_cold), and raising the iteration limit of the sweep did not change that. The sweeps of each common level are split over three decks, which read the same currents (Real-number model of the converter, Parameters and their block benches), so that the comparator bench, which waits for the 250 pA curve, starts sooner. The planted ladder fault runs the model bench at one corner after another, so its time adds to the sign-off's three times over.
+

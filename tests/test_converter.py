@@ -1,3 +1,4 @@
+import re
 import sys
 import tempfile
 import unittest
@@ -175,6 +176,20 @@ class Frame(unittest.TestCase):
         self.assertAlmostEqual(converter.edge(899), 25e-6 + 898 * converter.CLOCK, places=12)
         self.assertLess(converter.ENABLE_AT, converter.edge(1))
         self.assertGreater(converter.ENABLE_AT, converter.edge(0))
+
+    def test_falling_edge_is_half_a_clock_before(self):
+        self.assertAlmostEqual(converter.falling_edge(899), converter.edge(899) - 3.125e-6, places=12)
+        self.assertLess(converter.edge(898), converter.falling_edge(899))
+
+    def test_clock_rises_on_the_frame_edges(self):
+        # d_osc with init_phase 180 starts high and rises at every whole period, as edge() counts
+        model = next(line for line in converter.clock_lines() if line.startswith(".model"))
+        self.assertIn("d_osc(", model)
+        self.assertIn("init_phase=180", model)
+        self.assertIn("duty_cycle=0.5", model)
+        frequencies = re.search(r"freq_array=\[(\S+) (\S+)\]", model).groups()
+        self.assertEqual([float(value) for value in frequencies], [160e3, 160e3])
+        self.assertAlmostEqual(converter.edge(1) / converter.CLOCK, round(converter.edge(1) / converter.CLOCK), places=9)
 
     def test_step_and_read_sit_between_loads(self):
         for frame in (1, 2, 5):

@@ -215,6 +215,57 @@ class ReadCurve(unittest.TestCase):
         self.assertAlmostEqual(float(numpy.interp(0.0, u, current)), 0.0, delta=1e-12)
         self.assertGreater(current[-1], 0)
 
+    def write_levels(self, folder, indices, vaz=0.53, vdd=1.8):
+        levels = model.swing_levels(vaz, vdd)
+        for index in indices:
+            vm = numpy.arange(0.2, 0.8, 0.004)
+            rows = numpy.column_stack([vm, vm, numpy.full_like(vm, vaz + levels[index]), (index + 1) * 1e-9 * (0.55 - vm)])
+            numpy.savetxt(Path(folder) / f"curve_{index}.txt", rows, header="v-sweep v(vm) v(vo1) i(vvo1)", comments="")
+
+    def test_parts_read_as_one(self):
+        count = len(model.swing_levels(0.53, 1.8))
+        with tempfile.TemporaryDirectory() as whole, tempfile.TemporaryDirectory() as first, \
+                tempfile.TemporaryDirectory() as second:
+            self.write_levels(whole, range(count))
+            self.write_levels(first, range(0, count, 2))
+            self.write_levels(second, range(1, count, 2))
+            common, curves = model.read_curve(whole, "common level 0.02\n", 0.53, 1.8)
+            # given in the other order, as a pool may hand them back
+            parted, parts = model.read_curve_parts([(second, "common level 0.02\n"), (first, "common level 0.02\n")],
+                                                   0.53, 1.8)
+        self.assertEqual(common, parted)
+        self.assertEqual(len(parts), count)
+        for (u, current), (u_part, current_part) in zip(curves, parts):
+            self.assertTrue(numpy.array_equal(u, u_part) and numpy.array_equal(current, current_part))
+        # the levels keep their own currents, so a swapped level would show
+        self.assertAlmostEqual(parts[3][1][0] / parts[0][1][0], 4.0)
+
+    def test_parts_that_disagree_are_refused(self):
+        count = len(model.swing_levels(0.53, 1.8))
+        with tempfile.TemporaryDirectory() as first, tempfile.TemporaryDirectory() as second:
+            self.write_levels(first, range(count - 1))
+            self.write_levels(second, [count - 1])
+            with self.assertRaises(model.ModelError):
+                model.read_curve_parts([(first, "common level 0.02\n"), (second, "common level 0.03\n")], 0.53, 1.8)
+            with self.assertRaises(model.ModelError):
+                model.read_curve_parts([(first, "common level 0.02\n")], 0.53, 1.8)
+            self.write_levels(second, [0])
+            with self.assertRaises(model.ModelError):
+                model.read_curve_parts([(first, "common level 0.02\n"), (second, "common level 0.02\n")], 0.53, 1.8)
+
+    def test_deck_sweeps_only_its_levels(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* typical\n.temp 27\n")
+            setting = {"vdd": 1.8, "vddd": 1.8, "temp": 27, "header": header, "netlist": Path(folder) / "cells.spice"}
+            whole = model.curve_deck(setting, 0.53, 250e-12)
+            part = model.curve_deck(setting, 0.53, 250e-12, [2, 5])
+        self.assertEqual(whole.count("dc vvm"), len(model.swing_levels(0.53, 1.8)))
+        self.assertEqual(part.count("dc vvm"), 2)
+        self.assertIn("wrdata curve_2.txt", part)
+        self.assertIn("wrdata curve_5.txt", part)
+        self.assertNotIn("wrdata curve_0.txt", part)
+
     def test_wrong_level_is_refused(self):
         with tempfile.TemporaryDirectory() as folder:
             for index in range(len(model.swing_levels(0.53, 1.8))):

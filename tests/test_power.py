@@ -102,10 +102,11 @@ class FrameWindow(unittest.TestCase):
         return found
 
     def test_windows_start_as_auto_zero_does(self):
-        # az closes at edge 898 and the code loads at edge 899
+        # az closes at edge 898 and the code loads at edge 899; the windows open half a clock
+        # before, so that the switching at edge 898 lies wholly inside them
         windows = self.windows()
         for name in ("vdda_frame_a", "vddd_frame_a", "vddd_autozero_a"):
-            self.assertAlmostEqual(windows[name][1], converter.edge(898), places=12)
+            self.assertAlmostEqual(windows[name][1], converter.edge(898) - 3.125e-6, places=12)
         self.assertAlmostEqual(windows["vddd_autozero_a"][2] - windows["vddd_autozero_a"][1], 0.8e-3, places=12)
         self.assertAlmostEqual(windows["vdda_frame_a"][2] - windows["vdda_frame_a"][1], 3.2e-3, places=12)
 
@@ -134,8 +135,9 @@ class HoldWindow(unittest.TestCase):
         self.assertEqual((net, supply_name), ("xdut.cmp_r", "vddd"))
         self.assertAlmostEqual(float(level), 0.9, places=9)
         self.assertAlmostEqual(float(search), converter.edge(1154), places=12)
-        self.assertAlmostEqual(float(end), converter.edge(1410), places=12)
-        self.assertAlmostEqual(float(end) - float(search), 256 * converter.CLOCK, places=12)
+        # it ends half a clock before the edge that starts auto-zero, whose switching is not HOLD's
+        self.assertAlmostEqual(float(end), converter.edge(1410) - 3.125e-6, places=12)
+        self.assertAlmostEqual(float(end) - float(search), 255.5 * converter.CLOCK, places=12)
 
     def test_trip_level_follows_vddd(self):
         (_, level, _), _ = self.measures(1.62)
@@ -162,6 +164,13 @@ class HoldWindow(unittest.TestCase):
         for trip in (converter.edge(1100), converter.edge(1154), converter.edge(1410), converter.edge(1500)):
             with self.assertRaises(converter.RunError):
                 power.hold_current_na({"t_trip": trip, "vddd_hold_a": -12.5e-9})
+
+
+
+class SupplyStep(unittest.TestCase):
+    def test_step_is_well_under_a_clock(self):
+        # at 1 us steps between clock events vddd's average came out with the wrong sign
+        self.assertLessEqual(power.SUPPLY_STEP, converter.CLOCK / 50)
 
 
 if __name__ == "__main__":

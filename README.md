@@ -97,7 +97,7 @@ The convert bench on the drawn blocks at the three corners, from the CI run of c
 | second code after silence or 1 uA | 1 LSB | 1 LSB | 1 LSB |
 | transconductor tail V_SD, least over the second half of the first integration at 350 nA | 653.4 mV, 25.3 U_T | 130.3 mV, 5.53 U_T | 1277.3 mV, 43.2 U_T |
 
-Two runs outside CI, on clean clones of 8e31a72 (2026-12-23), before the transconductor and bias of this revision and not repeated since: the offset bench over 200 mismatch samples a corner (`make offset-200`) holds every sample at slow_cold but misses at fast_hot in 9 of 200, worst 0.712 mV, all from the comparator's trip level; it stands in `signoff/pending` as offset_200_seeds (`doc/offset_200.rst`). Each block's shortest bench at eight crossings of supply, temperature and passives (`make crossings`) met every row that signoff judged there (`doc/crossings.rst`). The transfer sweep of `make sweep` (`doc/sweep.rst`) was run on the four-unit bias reference, before the six units of this revision.
+Runs outside CI: the offset bench over 200 mismatch samples a corner (`make offset-200`) holds every sample at both corners on the present circuit, 0.067 to 0.165 mV at slow_cold and 0.193 to 0.314 mV at fast_hot against 0.35 mV (`doc/offset_200.rst`, runs of 2026-12-24 on the circuit of commit 56a053e). Each block's shortest bench at eight crossings of supply, temperature and passives (`make crossings`, clean clone of 8e31a72, 2026-12-23, with the comparator's columns rerun on 2026-12-24 at the bias block's current) met every row that signoff judged there (`doc/crossings.rst`). The transfer sweep of `make sweep` (`doc/sweep.rst`) was run on the four-unit bias reference, before the six units of this revision, and not repeated since.
 
 signoff's own table marks the rows of the plain decks (offset, loops, noise, powerdown, comparator) "on the schematic". The `cells.spice` of each of those runs except the comparator's holds Magic's extraction of the drawn blocks, and `scripts/datasheet.py` names the source of each row from those files.
 
@@ -115,7 +115,7 @@ signoff's own table marks the rows of the plain decks (offset, loops, noise, pow
 | valid | output | high once the first code after enable is in code[7:0] |
 | over | output | the last input was above range (code 255) |
 
-en is the only reset. It must be held low while vddd ramps up, because the flip-flops of the sequencer start in unknown states and only en low clears them. The bench sources of iin, iref and ibias have 1 TOhm and 1 pF in parallel; a source with a lower shunt resistance moves the codes with temperature. vddd and vdda may differ within their ranges: every switch control is shifted into vdda.
+clk enters the sequencer's clock tree directly, and the transistor benches drive it as an event-driven node, since an analog clock edge only slows the solver (`doc/transient_cost.rst`). en is the only reset. It must be held low while vddd ramps up, because the flip-flops of the sequencer start in unknown states and only en low clears them. The bench sources of iin, iref and ibias have 1 TOhm and 1 pF in parallel; a source with a lower shunt resistance moves the codes with temperature. vddd and vdda may differ within their ranges: every switch control is shifted into vdda.
 
 ## Layout
 
