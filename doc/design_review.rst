@@ -229,7 +229,7 @@ DR23 to DR31 come from a reading of the drawn converter as landed, its benches, 
      - cmp_n swings to vdda and drives an inv_1 on vddd; at fast, 70 C with vddd at 1.98 V and vdda at 1.62 V the review computed 75.4 nA from vddd through all of power-down, which no row reads.
      - Sleep current 11 times the analog power-down figure
      - cmp_n reaches the sequencer through cmp_shift, a level shifter from vdda into vddd whose only gate on cmp_n is an inverter on vdda, so no gate on vddd sees a vdda level (Sleep current through the comparator receiver). At fast, 70 C with vdda at 1.62 V and vddd at 1.98 V the sleep current fell from 75.17 nA to 5.43 nA, and vddd's current through HOLD from 70.67 nA to 0.96 nA. The project row sleep_current holds vdda and vddd together to 100 nA at fast_hot with each supply at 1.62 V and 1.98 V, and the power bench prints vddd's current through HOLD (vddd_hold_na).
-     - powerdown bench at fast_hot over the four supply points (sleep_current); power bench (vddd_hold_na); unit tests HoldWindow; shifter bench benches/cmp_shift.sp in make crossings. ``signoff sim`` runs of 2026-12-24
+     - powerdown bench at fast_hot over the four supply points (sleep_current); power bench (vddd_hold_na); unit tests HoldWindow; shifter bench benches/cmp_shift.sp in make crossings. ``signoff sim`` runs of 2026-12-24, and the CI run of commit 79bdb00 (sleep_current 5.13 to 7.26 nA)
    * - DR26
      - The comparator bench feeds 2.5 nA into one pfet unit where the bias block gave 5 nA (7.5 nA since the pfet reference has six units), and two comments gave the transconductor's tail as 20 nA and the comparator's as 10 nA.
      - Trip delays of the crossings record at half bias or less
@@ -239,7 +239,7 @@ DR23 to DR31 come from a reading of the drawn converter as landed, its benches, 
      - The 200-seed offset record reads the comparator's sign backwards; the review puts the cause in the off az_cmp nfet leaking cin towards ota (estimate, not run).
      - offset_200_seeds, 9 of 200 at fast_hot
      - A run shows the cause: in a copy of the sample-13 deck at fast_hot the off az_cmp nfet drew 7.34 pA out of cin from HOLD to the trip, 0.31 mV at the input against the bench's 0.344 mV comparator part, and an ideal switch opening 2 us after az_cmp left 0.026 mV (Comparator trip moved by the az_cmp switch's leak). The az_cmp switch is now a T switch whose middle node is held at pbias while open, drawn under the comparator. The 200-sample record now reads the comparator part's sign right (a positive part is an early trip). The offset bench starts from a converged operating point (Newton limit of 2000 steps) rather than ngspice's transient fallback.
-     - offset bench at slow_cold and fast_hot, 20 samples each (offset_after_autozero); ``make offset-200`` (Offset over 200 mismatch samples)
+     - offset bench at slow_cold and fast_hot, 20 samples each (offset_after_autozero, 0.083 to 0.273 mV in the CI run of commit 79bdb00); ``make offset-200`` (Offset over 200 mismatch samples)
    * - DR28
      - The model's ramp had 2000 points on one grid for both sweeps, so an ideal converter read 0.10 to 0.11 LSB of DNL through the same analysis, and model_dnl at slow_cold (0.482 against 0.5) was inside the sampling error.
      - model_dnl met by less than its resolution

@@ -17,49 +17,49 @@ The target also runs the model bench at the same corners. Beside its own figures
 Results
 -------
 
-The transistor sweep is ``signoff sim signoff/logmap.toml sweep --corner typical,slow_cold --out build/sweep`` on the drawn cells, and the model's codes come from ``signoff sim signoff/logmap.toml model --corner typical`` and ``--corner slow_cold``, each run on its own, all on 2026-12-23 on the working tree after commit d51a7f4 with the transconductor of Transconductor at the top of the range, gmin 1e-15 and the pfet reference at four units. ``make sweep`` runs the same three commands. The table is ``scripts/sweep.py --record`` on those runs, unedited. The six sweep transients took 99.4 CPU minutes at typical and 95.5 at slow_cold.
+The transistor sweep is ``signoff sim signoff/logmap.toml sweep --corner typical,slow_cold --out build/sweep`` on the drawn cells of commit 79bdb00, run on 2026-12-24 with ``nice -n 19`` beside the CI run of that commit. The model's codes are the ``model_sweep.txt`` files that the model bench wrote at typical and slow_cold in that CI run, the same bench and commit that ``make sweep`` would run again. The table is ``scripts/sweep.py --record`` on those files, unedited. The six sweep transients took 6.5 CPU minutes at typical and 6.5 at slow_cold, against 99.4 and 95.5 in the first record, before the clock became an event-driven node (Transient cost).
 
 ========= ========= ================ ============================== ======= ============== ============================
 Current   slow_cold model, slow_cold model - transistors, slow_cold typical model, typical model - transistors, typical
 ========= ========= ================ ============================== ======= ============== ============================
-0.35 nA   13        13               +0                             12      11             -1
-0.4667 nA 22        22               +0                             21      20             -1
-0.6224 nA 32        32               +0                             31      30             -1
-0.83 nA   41        42               +1                             40      40             +0
-1.107 nA  51        51               +0                             50      49             -1
-1.476 nA  60        61               +1                             59      59             +0
-1.968 nA  70        70               +0                             69      68             -1
-2.625 nA  80        80               +0                             78      78             +0
-3.5 nA    89        89               +0                             88      87             -1
-4.667 nA  99        99               +0                             97      97             +0
-6.224 nA  108       109              +1                             107     107            +0
-8.3 nA    118       118              +0                             117     116            -1
-11.07 nA  127       128              +1                             126     126            +0
-14.76 nA  137       137              +0                             136     136            +0
-19.68 nA  146       147              +1                             145     145            +0
-26.25 nA  156       157              +1                             155     155            +0
-35 nA     165       166              +1                             164     165            +1
-46.67 nA  175       176              +1                             174     174            +0
-62.24 nA  184       185              +1                             184     184            +0
-83 nA     194       194              +0                             193     193            +0
-110.7 nA  203       204              +1                             203     203            +0
-147.6 nA  212       213              +1                             212     212            +0
-196.8 nA  221       222              +1                             221     222            +1
-262.5 nA  231       231              +0                             231     231            +0
-350 nA    240       241              +1                             240     241            +1
+0.35 nA   12        12               +0                             11      10             -1
+0.4667 nA 21        22               +1                             20      20             +0
+0.6224 nA 31        31               +0                             30      29             -1
+0.83 nA   41        41               +0                             39      39             +0
+1.107 nA  50        51               +1                             49      49             +0
+1.476 nA  60        60               +0                             58      58             +0
+1.968 nA  69        70               +1                             68      68             +0
+2.625 nA  79        79               +0                             78      77             -1
+3.5 nA    88        89               +1                             87      87             +0
+4.667 nA  98        98               +0                             97      96             -1
+6.224 nA  107       108              +1                             106     106            +0
+8.3 nA    117       118              +1                             116     116            +0
+11.07 nA  126       127              +1                             125     125            +0
+14.76 nA  136       137              +1                             135     135            +0
+19.68 nA  145       146              +1                             144     145            +1
+26.25 nA  155       156              +1                             154     154            +0
+35 nA     164       165              +1                             163     164            +1
+46.67 nA  173       175              +2                             173     173            +0
+62.24 nA  183       184              +1                             182     183            +1
+83 nA     192       193              +1                             192     192            +0
+110.7 nA  201       203              +2                             201     202            +1
+147.6 nA  211       212              +1                             211     211            +0
+196.8 nA  220       221              +1                             220     221            +1
+262.5 nA  229       230              +1                             230     230            +0
+350 nA    238       240              +2                             239     241            +2
 ========= ========= ================ ============================== ======= ============== ============================
 
 ====================== ============================= ============ =============
 Codes                  Largest distance from the fit RMS distance Smallest step
 ====================== ============================= ============ =============
-slow_cold, transistors 0.84 LSB                      0.44 LSB     9 LSB
-slow_cold, model       1.20 LSB                      0.52 LSB     9 LSB
-typical, transistors   0.65 LSB                      0.33 LSB     9 LSB
-typical, model         0.65 LSB                      0.32 LSB     9 LSB
+slow_cold, transistors 1.16 LSB                      0.50 LSB     9 LSB
+slow_cold, model       1.19 LSB                      0.53 LSB     9 LSB
+typical, transistors   0.48 LSB                      0.29 LSB     9 LSB
+typical, model         0.74 LSB                      0.35 LSB     9 LSB
 ====================== ============================= ============ =============
 
-Model against transistors at slow_cold: largest difference 1 LSB.
+Model against transistors at slow_cold: largest difference 2 LSB.
 
-Model against transistors at typical: largest difference 1 LSB.
+Model against transistors at typical: largest difference 2 LSB.
 
-At both corners the transistor codes stay within 0.84 LSB of the best-fit logarithm over all 25 currents, and every step between neighbours is 9 or 10 LSB, so the top decade no longer compresses. The model agrees with the transistors within 1 LSB at every current: at slow_cold it reads 1 LSB high at 13 of the 25 currents, mostly in the upper half, and at typical 1 LSB low at 7 of the lower 12 currents and 1 LSB high at 3 of the upper ones. The model's INL figures of those runs (0.38 LSB at typical and 1.03 LSB at slow_cold) therefore stand at these two corners, for the four-unit reference. The reference was then raised to six units (Auto-zero after an over-range frame), and the sweep was not run again on that netlist: the model's figures of the CI run stand on its five-code agreement and on the DC check, in which the change moves no code by more than 1.0 LSB (350 nA at ff, 70 C). fast_hot was not swept at all.
+At both corners the transistor codes stay within 1.16 LSB of the best-fit logarithm over all 25 currents, and every step between neighbours is 9 or 10 LSB. The model reads the same code or 1 LSB high at slow_cold at every current but three, where it reads 2 LSB high (46.67, 110.7 and 350 nA), and within 1 LSB at typical except at 350 nA, where it reads 2 LSB high. The model's INL figure stands at these two corners only as far as this record bears it out: the model's and the transistors' distances from the fit agree within 0.26 LSB, but its codes run up to 2 LSB above the transistors' at the top of the range, more than the 1 LSB that model_agreement allows at the five test currents, where the model bench reads 1 LSB. fast_hot was not swept.

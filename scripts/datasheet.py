@@ -152,9 +152,12 @@ def main():
     arguments = parser.parse_args()
 
     pending = pending_rows()
-    lines = [f"Figures of the {arguments.run}.", "", *table(arguments.folder, pending), "",
-             "Open on the pending list of the sign-off:", ""]
-    lines += [f"- {key}: {reason}" for key, reason in pending.items()]
+    lines = [f"Figures of the {arguments.run}.", "", *table(arguments.folder, pending), ""]
+    if pending:
+        lines += ["Open on the pending list of the sign-off:", ""]
+        lines += [f"- {key}: {reason}" for key, reason in pending.items()]
+    else:
+        lines += ["The pending list of the sign-off is empty."]
     for path in arguments.files:
         text = path.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
