@@ -248,17 +248,13 @@ def cpu_minutes():
         return sum(CPU_SECONDS.values()) / 60
 
 
-def run(folder, text, ngspice="ngspice"):
-    """Run one deck in its own folder, single-threaded, and return its log."""
+def spawn(folder, text, ngspice="ngspice"):
+    """Run one deck in its own folder on a slot, single-threaded; its exit code and log.
+
+    The run's CPU time goes to cpu_seconds in the folder and to CPU_SECONDS."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    link = folder / "logmap_cosim.vvp"
-    link.unlink(missing_ok=True)
-    model = ROOT / "build/logmap_cosim.vvp"
-    if not model.exists():
-        raise RunError(f"{model} is missing; run make build")
-    link.symlink_to(model)
     (folder / "deck.sp").write_text(text)
     # wait4 rather than communicate, to keep the run's own CPU time
     with Slot(), open(folder / "run.log", "w") as log_file:
@@ -268,8 +264,20 @@ def run(folder, text, ngspice="ngspice"):
     (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     with CPU_LOCK:
         CPU_SECONDS[str(folder)] = cpu
-    log = (folder / "run.log").read_text()
-    code = process.returncode = os.waitstatus_to_exitcode(status)
+    return os.waitstatus_to_exitcode(status), (folder / "run.log").read_text()
+
+
+def run(folder, text, ngspice="ngspice"):
+    """Run one converter deck, with the sequencer's d_cosim build beside it, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "logmap_cosim.vvp"
+    link.unlink(missing_ok=True)
+    model = ROOT / "build/logmap_cosim.vvp"
+    if not model.exists():
+        raise RunError(f"{model} is missing; run make build")
+    link.symlink_to(model)
+    code, log = spawn(folder, text, ngspice)
     if code:
         raise RunError(f"ngspice failed in {folder} (exit {code})")
     if has_error(log):

@@ -108,16 +108,8 @@ def cells(setting, vdd, controls, currents, vo1_ohms, vm_ohms, shifted=False):
 
 def run(folder, text):
     """One deck in a folder of its own, single-threaded; its log, refused on any error."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(text)
-    with converter.Slot(), open(folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
-    log = (folder / "run.log").read_text()
-    if os.waitstatus_to_exitcode(status) or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
+    code, log = converter.spawn(folder, text)
+    if code or converter.has_error(log) or re.search(r"(?mi)singular matrix|no convergence", log):
         raise ModelError(f"ngspice failed in {folder}: see run.log")
     return log
 
@@ -821,7 +813,6 @@ def block_benches(setting, pool, static_job):
     # since every dc sweep starts from its own operating point. The reference curve goes first,
     # since the comparator bench waits for it, then the steps, the longest runs.
     reference = COMMON_CURRENTS.index(I_REF)
-    order = [reference] + [index for index in range(len(COMMON_CURRENTS)) if index != reference]
     shares = [list(part) for part in numpy.array_split(range(len(swing)), CURVE_PARTS)]
 
     def submit_curve(index):
@@ -832,7 +823,7 @@ def block_benches(setting, pool, static_job):
     jobs = {reference: submit_curve(reference)}
     steps = {current: pool.submit(run, folder / name, steps_deck(setting, vaz, current))
              for name, current in (("steps_full", FULL_SCALE), ("steps", I_REF))}
-    jobs.update((index, submit_curve(index)) for index in order[1:])
+    jobs.update((index, submit_curve(index)) for index in range(len(COMMON_CURRENTS)) if index != reference)
     noise_job = pool.submit(run, folder / "noise", noise_deck(setting, vaz))
 
     def curve_result(index):

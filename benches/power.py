@@ -17,6 +17,8 @@ CODE_READ = converter.FIRST_READ
 AUTOZERO_START, AUTOZERO_END = converter.phase("autozero", 1)
 STOP = converter.edge(AUTOZERO_START + converter.FRAME_CLOCKS) + 2e-6
 DEINTEGRATE_START, DEINTEGRATE_END = converter.phase("deintegrate", 2)
+# HOLD runs from the trip to the falling edge before auto-zero, whose switching is not HOLD's
+HOLD_END = converter.falling_edge(DEINTEGRATE_END)
 TRIP = "xdut.cmp_r"
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
@@ -43,17 +45,16 @@ def hold_measures(vddd):
     """vddd's average through HOLD of the second frame, from the trip that the sequencer sees to
     the end of de-integration."""
     start = converter.edge(DEINTEGRATE_START)
-    end = converter.falling_edge(DEINTEGRATE_END)
     return [
         f"meas tran t_trip when v({TRIP})={vddd / 2:g} rise=1 td={start:.9g}",
-        f"meas tran vddd_hold_a avg i(vddd) from=$&t_trip to={end:.9g}",
+        f"meas tran vddd_hold_a avg i(vddd) from=$&t_trip to={HOLD_END:.9g}",
     ]
 
 
 def hold_current_na(values):
     trip = converter.value(values, "t_trip")
-    if not converter.edge(DEINTEGRATE_START) < trip < converter.edge(DEINTEGRATE_END):
-        raise converter.RunError(f"the comparator tripped at {trip:g} s, outside the second de-integration")
+    if not converter.edge(DEINTEGRATE_START) < trip < HOLD_END:
+        raise converter.RunError(f"the comparator tripped at {trip:g} s, outside the second de-integration's HOLD window")
     return supply.supply_current_na(converter.value(values, "vddd_hold_a"))
 
 

@@ -1,12 +1,9 @@
-import os
 import sys
 
-import klayout.db as db
-
-from bias import BAND_GAP, Band, Trunks, spines
+from bias import BAND_GAP, Band
 from draw import Sheet, snap
+from level_shift import build, finish
 
-PORTS = ["in", "out"]
 INNER = ["in_n", "in_b", "latch", "latch_n"]
 
 
@@ -32,26 +29,10 @@ def cmp_shift(layout):
     analog.small(["vdda", "in_n"], "in", l=0.5)
     analog.small(["vdda", "in_b"], "in_n", l=0.5)
 
-    bands = [lower, upper, analog]
-    right = snap(max(band.x for band in bands))
-    trunks = Trunks(sheet, PORTS + INNER, -1.5)
-    spine = spines(sheet, bands, right + 1.5)
-    for band in bands:
-        band.finish(right, trunks, spine[band.rail_net] + 0.25)
-    trunks.draw(PORTS)
-    return sheet
-
-
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    sheet = cmp_shift(layout)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    return sheet
+    return finish(sheet, [lower, upper, analog], INNER)
 
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/cmp_shift.gds"
-    x1, y1, x2, y2 = build(out).bbox()
+    x1, y1, x2, y2 = build(out, cmp_shift).bbox()
     print(f"cmp_shift {x2 - x1:6.2f} x {y2 - y1:6.2f} um")

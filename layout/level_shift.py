@@ -30,9 +30,13 @@ def level_shift(layout):
     digital = Band(sheet, snap(upper.top + BAND_GAP), "p", 2.2, ["in", "in_n"], rail="vddd")
     digital.small(["vddd", "in_n"], "in", l=0.5)
 
-    bands = [lower, upper, digital]
+    return finish(sheet, [lower, upper, digital], INNER)
+
+
+def finish(sheet, bands, inner):
+    """Rails, spines and the trunks of the ports and inner nets of a shifter's bands."""
     right = snap(max(band.x for band in bands))
-    trunks = Trunks(sheet, PORTS + INNER, -1.5)
+    trunks = Trunks(sheet, PORTS + inner, -1.5)
     spine = spines(sheet, bands, right + 1.5)
     for band in bands:
         band.finish(right, trunks, spine[band.rail_net] + 0.25)
@@ -40,10 +44,10 @@ def level_shift(layout):
     return sheet
 
 
-def build(path):
+def build(path, draw=level_shift):
     layout = db.Layout()
     layout.dbu = 0.001
-    sheet = level_shift(layout)
+    sheet = draw(layout)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
     return sheet

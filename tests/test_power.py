@@ -161,7 +161,9 @@ class HoldWindow(unittest.TestCase):
                 power.hold_current_na(values)
 
     def test_trip_outside_de_integration_is_refused(self):
-        for trip in (converter.edge(1100), converter.edge(1154), converter.edge(1410), converter.edge(1500)):
+        # a trip in the last half clock would leave the window ending before it starts
+        for trip in (converter.edge(1100), converter.edge(1154), converter.edge(1410) - converter.CLOCK / 4,
+                     converter.edge(1410), converter.edge(1500)):
             with self.assertRaises(converter.RunError):
                 power.hold_current_na({"t_trip": trip, "vddd_hold_a": -12.5e-9})
 
