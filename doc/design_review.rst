@@ -260,3 +260,8 @@ DR23 to DR31 come from a reading of the drawn converter as landed, its benches, 
      - Logic faults that the signed-off rows pass
      - Both sequencer testbenches force a second 100 ns cmp pulse after the clamp has parked cmp, placed from the clock edge that follows the trip. One ends before that edge (200 ns before it in the model testbench, 100 ns in the unit testbench) and the other starts 5 ns after it. The reset bench simulates the routed netlist of make build. en is driven low while clk and cmp are still unknown, and every output is checked 1 ns later and at every change from then on. A trip latch that toggles on every rising edge of cmp and registers cleared on a clock edge are kept as planted faults (Sequencer, Planted faults).
      - Unit tests Faults.test_clean_sources_pass, Faults.test_toggling_trip_latch_is_caught and Faults.test_synchronous_reset_is_caught. Sequencer bench (sequencer_bench, 0 failures in 475663 checks) and reset bench on the routed netlist (0 unknown outputs), run by hand on 2026-12-24. Sign-off faults sequencer_toggle_trip_latch and sequencer_synchronous_reset on the sequencer_bench row
+   * - DR32
+     - The sleep figures are for en held low since power-up, and their vdda and vddd sums leave out the sequencer's leakage on vddd.
+     - Sleep current understated; no row missed
+     - Datasheet and sleep_current's about text say both.
+     - None; documents only

@@ -66,7 +66,7 @@ Figures of the CI run of commit 79bdb00 (2026-12-24, SIGNOFF PASS for both confi
 | sequencer_hold_slack: worst hold slack of the routed sequencer at slow and fast corners | at least 0 ns | 0.2031 ns | not set | not set | routed layout | met |
 | sequencer_route_violations: detailed-route DRC violations of the sequencer | at most 0 violations | 0 violations | not set | not set | routed layout | met |
 | powerdown_supply_crossing: analog supply current with the converter disabled, with the digital supply apart from vdda | at most 100 nA | not set | not set | 6.567 to 6.5673 nA | extracted | met |
-| sleep_current: current of vdda and vddd together with the converter disabled, each supply at either end of its range | at most 100 nA | not set | not set | 5.1327 to 7.2593 nA | extracted | met |
+| sleep_current: current of vdda and vddd together with en held low since power-up, each supply at either end of its range, without the sequencer's own leakage on vddd, which the bench does not model | at most 100 nA | not set | not set | 5.1327 to 7.2593 nA | extracted | met |
 | recovery: second code after a frame of silence (350 pA) or of 1 uA (350 nA), against the first code at that current | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | extracted | met |
 | first_code_settled: first code after enable against the steady second code at the same current, worst of the five test currents | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | met |
 | bias_independence: change of the 11.1 nA code with the bias current 30% below or above its value | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted | met |

@@ -87,7 +87,7 @@ Figures of the CI run of commit 79bdb00 (2026-12-24, SIGNOFF PASS for both confi
 | sequencer_hold_slack: worst hold slack of the routed sequencer at slow and fast corners | at least 0 ns | 0.2031 ns | not set | not set | routed layout | met |
 | sequencer_route_violations: detailed-route DRC violations of the sequencer | at most 0 violations | 0 violations | not set | not set | routed layout | met |
 | powerdown_supply_crossing: analog supply current with the converter disabled, with the digital supply apart from vdda | at most 100 nA | not set | not set | 6.567 to 6.5673 nA | extracted | met |
-| sleep_current: current of vdda and vddd together with the converter disabled, each supply at either end of its range | at most 100 nA | not set | not set | 5.1327 to 7.2593 nA | extracted | met |
+| sleep_current: current of vdda and vddd together with en held low since power-up, each supply at either end of its range, without the sequencer's own leakage on vddd, which the bench does not model | at most 100 nA | not set | not set | 5.1327 to 7.2593 nA | extracted | met |
 | recovery: second code after a frame of silence (350 pA) or of 1 uA (350 nA), against the first code at that current | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | extracted | met |
 | first_code_settled: first code after enable against the steady second code at the same current, worst of the five test currents | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | met |
 | bias_independence: change of the 11.1 nA code with the bias current 30% below or above its value | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted | met |
@@ -99,7 +99,7 @@ Figures of the CI run of commit 79bdb00 (2026-12-24, SIGNOFF PASS for both confi
 The pending list of the sign-off is empty.
 <!-- end of rows -->
 
-With en low at fast, 70 C and vdda at 1.98 V, the converter draws 6.57 nA from vdda alone and 6.95 nA (vddd at 1.62 V) or 7.26 nA (vddd at 1.98 V) from vdda and vddd together. With vdda at 1.62 V the two figures are 4.75 nA and 5.13 nA (vddd at 1.62 V) or 5.44 nA (vddd at 1.98 V). They come from the powerdown bench on the extracted cells in the CI run of commit 79bdb00 (rows powerdown_current and sleep_current, see Sleep current through the comparator receiver).
+With en held low since power-up, at fast, 70 C and vdda at 1.98 V, the converter draws 6.57 nA from vdda alone and 6.95 nA (vddd at 1.62 V) or 7.26 nA (vddd at 1.98 V) from vdda and vddd together. With vdda at 1.62 V the two figures are 4.75 nA and 5.13 nA (vddd at 1.62 V) or 5.44 nA (vddd at 1.98 V). They come from the powerdown bench on the extracted cells in the CI run of commit 79bdb00 (rows powerdown_current and sleep_current, see Sleep current through the comparator receiver). That bench simulates the sequencer as an event-driven model that draws no supply current, so the sums of vdda and vddd leave out the sequencer's own leakage on vddd.
 
 ## Curves
 
