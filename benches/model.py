@@ -27,6 +27,12 @@ NAMES = ["350p", "1n97", "11n1", "62n2", "350n"]
 RAMP_LOW, RAMP_HIGH = 350e-12, 350e-9
 RAMP_POINTS = 8000
 SEED = 1
+# The ramp runs as this many pieces side by side, a fixed number whatever the cores. Each piece
+# but the first starts with enable and the last LEAD_IN currents of the piece before it, whose
+# codes are dropped, so that its first kept conversion follows frames of the ramp as it would in
+# one run. Piece k draws its noise from seed SEED + k.
+RAMP_PIECES = 8
+LEAD_IN = 3
 
 # one transient for the five transistor codes: 350 pA from enable, then each current for one frame,
 # which the model repeats (held for two frames, every first code after a step equalled the second)
@@ -41,7 +47,18 @@ CONTROLS = ["pd_n", "pre", "boost", "az", "az_cmp", "sel_in", "plate_zero", "pla
             "plate_ref", "clamp"]
 
 # block bench grids
+# The model's table is on a 4 mV grid of u. Every point of a dc sweep is a full operating point
+# under the kit's HSPICE-compatible behaviour, so the sweeps take every second point of that grid
+# and the points between come from a cubic through their neighbours (midpoints()).
 CURVE_STEP = 4e-3
+SWEEP_STEP = 2 * CURVE_STEP
+# vaz from a coarse sweep of vo1, then a fine one around its zero crossing
+VAZ_COARSE = 10e-3
+VAZ_FINE = 0.5e-3
+# transient steps: the print step, and the largest step the solver may take between switch edges
+STEPS_PRINT = 0.1e-6
+COMPARATOR_PRINT = 0.2e-6
+MAX_STEP = 0.5e-6
 CURVE_PARTS = 3
 U_LOW = -0.35
 # below vo1's top level by this much, so that auto-zero from any vo1 in the table stays in it
@@ -151,8 +168,11 @@ def static_deck(setting):
     omega = 2 * math.pi * AC_FREQUENCY
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
 
-    # auto-zero level, vm on vo1 through the closed az switch
-    lines += [f"dc vvo1 0.15 {vdd - 0.25:.3f} 1m", "meas dc vaz when i(vvo1)=0", "set vaz = $&vaz", "echo level vaz $vaz",
+    # auto-zero level, vm on vo1 through the closed az switch: the crossing on a coarse grid,
+    # then on a fine one within a coarse step either side of it
+    lines += [f"dc vvo1 0.15 {vdd - 0.25:.3f} {VAZ_COARSE:g}", "meas dc vaz_coarse when i(vvo1)=0",
+              f"let fine_low = vaz_coarse - {VAZ_COARSE:g}", f"let fine_high = vaz_coarse + {VAZ_COARSE + VAZ_FINE / 2:g}",
+              f"dc vvo1 $&fine_low $&fine_high {VAZ_FINE:g}", "meas dc vaz when i(vvo1)=0", "set vaz = $&vaz", "echo level vaz $vaz",
               "alter vvo1 dc = $vaz", "op", "echo level vref $&v(iref)", "echo level vm_az $&v(vm)"]
 
     # plate levels, one switch at a time
@@ -211,13 +231,14 @@ def curve_deck(setting, vaz, amps, levels=None):
     lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", f"Vvm vm_source 0 {vaz:.6f}", ".control", "set wr_singlescale",
               "set wr_vecnames", "op", "let common = v(iin) - v(iref)", "set common = $&common", "echo common level $common"]
     high = vaz + U_ABOVE_VAZ
-    low = u_low(vaz, vdd)
+    # from u = high down to u_low or just past it, in whole sweep steps
+    extent = math.ceil((high - u_low(vaz, vdd)) / SWEEP_STEP - 1e-9) * SWEEP_STEP
     for index, swing in enumerate(swing_levels(vaz, vdd)):
         if levels is not None and index not in levels:
             continue
         lines += [f"alter vvo1 dc = {vaz + swing:.6f}",
-                  f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = {vaz:.6f} + $common - ({low:.6f}) + {CURVE_STEP / 2:g}",
-                  f"dc vvm $&low $&high {CURVE_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
+                  f"let low = {vaz:.6f} + $common - ({high:.6f})", f"let high = low + {extent + SWEEP_STEP / 2:.6f}",
+                  f"dc vvm $&low $&high {SWEEP_STEP:g}", f"wrdata curve_{index}.txt v(vm) v(vo1) i(vvo1)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -247,8 +268,25 @@ def read_curve_parts(parts, vaz, vdd):
             raise ModelError(f"curve {index}: vo1 not at its level")
         u = common - (vm - vaz)
         order = numpy.argsort(u)
-        rows.append((u[order], current[order]))
+        rows.append(midpoints(u[order], current[order]))
     return common, rows
+
+
+def midpoints(u, current):
+    """A sweep on the SWEEP_STEP grid as the table's CURVE_STEP grid: each point between two swept
+    points from the cubic through both with their slopes, which for a quadratic is exact."""
+    if len(u) < 3:
+        raise ModelError(f"a curve sweep has {len(u)} points")
+    steps = numpy.diff(u)
+    if numpy.max(numpy.abs(steps - SWEEP_STEP)) > 1e-3 * SWEEP_STEP:
+        raise ModelError(f"a curve sweep is not on its {SWEEP_STEP * 1e3:g} mV grid")
+    slope = numpy.gradient(current, u, edge_order=2)
+    middle = (current[:-1] + current[1:]) / 2 + (slope[:-1] - slope[1:]) * steps / 8
+    table_u = numpy.empty(2 * len(u) - 1)
+    table_current = numpy.empty(2 * len(u) - 1)
+    table_u[0::2], table_u[1::2] = u, (u[:-1] + u[1:]) / 2
+    table_current[0::2], table_current[1::2] = current, middle
+    return table_u, table_current
 
 
 def read_static(log):
@@ -333,7 +371,7 @@ def steps_deck(setting, vaz, current):
     vp = "xcore." + converter.core_net(setting["netlist"], "xcore.vp").split(".", 1)[1]
     stop = frame_step(STEP_FRAMES, 0)
     lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", "Vvm vm_source 0 0", ".control",
-              f"save v(vm) v({vp}) v(iref) v(iin) i(vvo1)", f"tran 0.1u {stop:.9g}", f"linearize v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
+              f"save v(vm) v({vp}) v(iref) v(iin) i(vvo1)", f"tran {STEPS_PRINT:g} {stop:.9g} 0 {MAX_STEP:g}", f"linearize v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
               "set wr_singlescale", "set wr_vecnames", f"wrdata steps.txt v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -357,7 +395,7 @@ def comparator_deck(setting, vaz, slopes):
         points += [(start, vaz), (peak, top), (end, top - slope * (end - peak)), (end + 2e-6, vaz)]
     wave = " ".join(f"{time:.9g} {volts:.6f}" for time, volts in points)
     lines += [f"Vvo1 vo1_source 0 pwl({wave})", "Vvm vm_source 0 0", ".control", "save v(cmp_n) v(vo1)",
-              f"tran 0.2u {frame_step(len(slopes), 0):.9g}"]
+              f"tran {COMPARATOR_PRINT:g} {frame_step(len(slopes), 0):.9g} 0 {MAX_STEP:g}"]
     for frame in range(len(slopes)):
         lines.append(f"meas tran trip_{frame} when v(cmp_n)={vddd / 2:g} fall=1 from={frame_step(frame, 2 * HALF):.9g}")
     lines += [".endc", ".end"]
@@ -718,7 +756,7 @@ def compile_model(folder, setting, source=ROOT / "model/logmap_model.sv"):
     return folder / "model.vvp"
 
 
-def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequence=None):
+def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequence=None, slot=False):
     """Run the model over a list of (direction, amps), or over a sequence of (kind, seconds, amps)
     events; the record's lines come back split, with the table look-ups outside the measured
     curves and the peak of vo1 above vaz."""
@@ -734,7 +772,11 @@ def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequ
         expected = sum(kind != "step" for kind, _, _ in sequence)
     command = ["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+seed={seed}",
                f"+currents={listing}", f"+record={record}"] + mode
-    done = subprocess.run(command, capture_output=True, text=True)
+    if slot:
+        with converter.Slot():
+            done = subprocess.run(command, capture_output=True, text=True)
+    else:
+        done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (record.with_suffix(".log")).write_text(output)
     if done.returncode or re.search(r"(?mi)^(fatal|error)|\$fatal", output):
@@ -790,6 +832,35 @@ def sweep_codes(vvp, parameter_file, folder):
         outside += missed
         peak = max(peak, high)
     return [(points[index], found[index]) for index in range(len(points))], outside, peak
+
+
+def ramp_pieces(currents, pieces=RAMP_PIECES, lead_in=LEAD_IN):
+    """The ramp's currents as pieces of (currents run, leading conversions to drop)."""
+    size = math.ceil(len(currents) / pieces)
+    if size <= lead_in:
+        raise ModelError(f"{len(currents)} conversions leave too few for {pieces} pieces")
+    found = []
+    for start in range(0, len(currents), size):
+        lead = min(lead_in, start)
+        found.append((currents[start - lead:start + size], lead))
+    return found
+
+
+def ramp_codes(pool, vvp, parameter_file, folder, currents):
+    """The model's record over the ramp, its pieces run side by side, each on a slot; the
+    record's lines, with the look-ups outside the table and the peak of vo1 over every piece."""
+    jobs = [(lead, pool.submit(simulate, vvp, parameter_file, part, folder / f"ramp_{index}.txt", seed=SEED + index,
+                               slot=True))
+            for index, (part, lead) in enumerate(ramp_pieces(currents))]
+    record, outside, peak = [], 0, -math.inf
+    for lead, job in jobs:
+        lines, missed, high = job.result()
+        record += lines[lead:]
+        outside += missed
+        peak = max(peak, high)
+    if [(line[0], float(line[1])) for line in record] != [(direction, float(f"{amps:.9e}")) for direction, amps in currents]:
+        raise ModelError("the ramp's pieces do not join into the ramp")
+    return record, outside, peak
 
 
 def model_sequence(first, reads, steps):
@@ -882,15 +953,14 @@ def main():
             + "\n".join(lines) + "\n")
         vvp = compile_model(folder / "icarus", setting)
 
-        # the three model runs are independent, so they run side by side
+        # the model runs are independent, so they run side by side
         currents = ramp()
-        ramp_job = pool.submit(simulate, vvp, parameter_file, currents, folder / "icarus/ramp.txt")
         sequence_job = pool.submit(simulate, vvp, parameter_file, [], folder / "icarus/sequence.txt",
                                    sequence=model_sequence(CURRENTS[0], reads, steps))
         sweep_job = pool.submit(sweep_codes, vvp, parameter_file, folder / "icarus")
-        record, ramp_outside, ramp_peak = ramp_job.result()
+        record, ramp_outside, ramp_peak = ramp_codes(pool, vvp, parameter_file, folder / "icarus", currents)
         record_file = folder / "model_record.txt"
-        record_file.write_text(f"# model codes over the ramp, {corner}, seed {SEED}\n"
+        record_file.write_text(f"# model codes over the ramp in {RAMP_PIECES} pieces, {corner}, seeds {SEED} to {SEED + RAMP_PIECES - 1}\n"
                                + "".join(f"{direction} {amps} {code}\n" for direction, amps, code in record))
         figures = analyse(record_file)
         resolution = ideal_figures(currents)

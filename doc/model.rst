@@ -43,7 +43,7 @@ The analog state is brought up to date at every rising clock edge and at every c
 Parameters and their block benches
 ----------------------------------
 
-``benches/model.py`` measures every parameter at the corner that signoff sets, on the netlist of ``$SIGNOFF_NETLIST`` (logmap_core, bias, integrator and level_shift, extracted when signoff runs on layout), with the bench sources of ``benches/converter.py`` on iin, iref and ibias (1 TOhm and 1 pF each). The static bench holds every control pin by a source through 1 kOhm. The two transient benches drive each control as ``spice/logmap.spice`` does, from a vddd source through 1 kOhm, a kit buffer (sky130_fd_sc_hd__buf_1) and the level shifter, at the sequencer's clock edges. The switch edges, their overlap and their charge then are those of the converter. At typical the first half's V_M, averaged over its 64 clocks, came out at 69.9 mV with ideal control sources and at 68.4 mV through the buffers and level shifters, against a first step of vm of 68.3 mV in a converter transient at 11.1 nA. The 1.5 mV is worth 2 LSB. Each bench runs in a folder of its own under ``$SIGNOFF_DIR``. The fifteen DC sweeps of each common level are split over three decks, five levels of vo1 each, which run side by side. Every ``dc`` sweep starts from an operating point of its own, so the split reads the same data as one deck: two sweeps run alone in a deck of their own read the same currents to the last digit as in the whole deck of the CI run of commit e5dbd50 (typical, 250 pA, 2026-12-24). The curve at 250 pA runs first, since the comparator bench needs its de-integration slope and starts as soon as it is in.
+``benches/model.py`` measures every parameter at the corner that signoff sets, on the netlist of ``$SIGNOFF_NETLIST`` (logmap_core, bias, integrator and level_shift, extracted when signoff runs on layout), with the bench sources of ``benches/converter.py`` on iin, iref and ibias (1 TOhm and 1 pF each). The static bench holds every control pin by a source through 1 kOhm. The two transient benches drive each control as ``spice/logmap.spice`` does, from a vddd source through 1 kOhm, a kit buffer (sky130_fd_sc_hd__buf_1) and the level shifter, at the sequencer's clock edges. The switch edges, their overlap and their charge then are those of the converter. At typical the first half's V_M, averaged over its 64 clocks, came out at 69.9 mV with ideal control sources and at 68.4 mV through the buffers and level shifters, against a first step of vm of 68.3 mV in a converter transient at 11.1 nA. The 1.5 mV is worth 2 LSB. Each bench runs in a folder of its own under ``$SIGNOFF_DIR``. The fifteen DC sweeps of each common level are split over three decks, five levels of vo1 each, which run side by side. Every ``dc`` sweep starts from an operating point of its own, so the split reads the same data as one deck: two sweeps run alone in a deck of their own read the same currents to the last digit as in the whole deck of the CI run of commit e5dbd50 (typical, 250 pA, 2026-12-24). Each sweep takes every second point of the table's 4 mV grid of u, and each point between comes from the cubic through its two neighbours with their slopes, because each point of a ``dc`` sweep under the kit's HSPICE-compatible behaviour is a full operating point (Transient cost, Model bench). The curve at 250 pA runs first, since the comparator bench needs its de-integration slope and starts as soon as it is in.
 
 ============================ ========================================================== =====================
 Parameter                    Meaning                                                    Block bench
@@ -52,9 +52,11 @@ vaz                          vo1 where the transconductor's output is zero with 
                              closed and vp on the reference diode
 vbe_ln_start, vbe_ln_step,   input diode voltage against ln(current), 100 pA to 3 uA,   static (operating
 vbe                          15 points a decade; V_d and n U_T come from it             points)
-u_start, u_step, common,     output current into vo1 against u from -0.35 V to vaz +    curve (DC sweeps,
-swing, curve                 0.05 V in 4 mV steps, at up to fifteen levels of vo1 from  three decks a level
-                             0 V to vdda - 0.2 V, with vp on the input diode at 100 pA, of common)
+u_start, u_step, common,     output current into vo1 against u from 50 mV below minus   curve (DC sweeps,
+swing, curve                 the top level of vo1 (-0.35 V or lower) to vaz + 0.05 V    three decks a level
+                             in 4 mV steps (swept at 8 mV, the points between from a    of common)
+                             cubic), at up to fifteen levels of vo1 from 0 V to
+                             vdda - 0.2 V, with vp on the input diode at 100 pA,
                              250 pA, 1.5, 10, 60, 350 nA and 1 uA; its slope against
                              vo1 is the output conductance
 c_integrate, c_az            capacitance of vo1 with vm and cin floating, and of vm     static (AC, 1 MHz)
@@ -84,7 +86,7 @@ The bench writes the file as ``model_parameters.txt`` in its run folder. Its fir
 The bench
 ---------
 
-``signoff sim signoff/logmap.toml model --corner CORNER`` runs the benches above and then the model over a ramp of 8000 currents up from 350 pA to 350 nA and 8000 back down, uniform in ln(current) with both ends included, the converter running on and the current stepped once a frame, half a clock after the code loads, with seed 1. The record (``model_record.txt``, one ``up|down CURRENT CODE`` line per conversion) goes to ``model/linearity.py``, which gives ``inl_lsb``, ``dnl_lsb`` and ``missing_codes``. The same analysis of an ideal converter on the same ramp is printed as ``dnl_resolution_lsb``, the DNL that the sampling alone leaves (0.027 LSB at 8000 points, 0.11 LSB at 2000).
+``signoff sim signoff/logmap.toml model --corner CORNER`` runs the benches above and then the model over a ramp of 8000 currents up from 350 pA to 350 nA and 8000 back down, uniform in ln(current) with both ends included, the converter running on and the current stepped once a frame, half a clock after the code loads. The ramp runs as eight pieces side by side. Each piece after the first starts with enable and the three currents before it on the ramp, whose codes are dropped, and piece k draws its noise from seed 1 + k. The record (``model_record.txt``, one ``up|down CURRENT CODE`` line per conversion) goes to ``model/linearity.py``, which gives ``inl_lsb``, ``dnl_lsb`` and ``missing_codes``. The same analysis of an ideal converter on the same ramp is printed as ``dnl_resolution_lsb``, the DNL that the sampling alone leaves (0.027 LSB at 8000 points, 0.11 LSB at 2000).
 
 The transistor codes come from one converter transient of ``benches/converter.py`` of five frames. It starts at 350 pA and steps to 1.97, 11.1, 62.2 and 350 nA, one current a frame, each step three clocks after a code loads, inside auto-zero, so the frame that makes each code sees only its own current (Conversion frame, Reads and windows). Each code is read six clocks after it loads. The model runs the same sequence of steps and reads, and ``agreement_lsb`` is the largest difference over the five codes. An earlier form of the bench held each current for two frames and printed ``transistor_step_settling_lsb``, the largest difference of the first and second code after a step on the transistors: it read 1 LSB at typical and 0 at slow_cold, and the model's codes of the first frames after each step were within 1 LSB of the transistors' at both corners as well, so one frame a current is kept (DC check of the ratio scheme, Transient attempts on the top of the range, attempt 1).
 

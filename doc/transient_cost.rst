@@ -30,5 +30,14 @@ Supply averages take steps far shorter than a clock. With the event-driven clock
 Model bench
 -----------
 
-The model bench's DC sweeps of the transconductor's curve take most of its CPU time: about 150 s a deck at typical and fast_hot and 250 to 610 s at slow_cold, against 190 s for each of its two step transients (``cpu_seconds`` of the CI run of commit e5dbd50). Many points of each sweep need ngspice's dynamic gmin stepping after Newton fails from the point before (144 times in the 250 pA deck at typical, 1530 at slow_cold), and raising the iteration limit of the sweep did not change that. The sweeps of each common level are split over three decks, which read the same currents (Real-number model of the converter, Parameters and their block benches), so that the comparator bench, which waits for the 250 pA curve, starts sooner. The planted ladder fault runs the model bench at one corner after another, so its time adds to the sign-off's three times over.
+The model bench's DC sweeps of the transconductor's curve took most of its CPU time: about 150 s a deck at typical and fast_hot and 250 to 610 s at slow_cold, against 190 s for each of its two step transients (``cpu_seconds`` of the CI run of commit e5dbd50). Its block benches are plain ngspice runs, so their cost was measured on copies of the decks that ``.ci/run`` wrote on a clean clone of commit 3ed23f7 on this machine, run by hand with ngspice 45 on this machine on 2026-12-24 beside other runs.
 
+Every point of a ``dc`` sweep is a full operating point. Under the kit's HSPICE-compatible behaviour (``ngbehavior=hsa``, which signoff also sets for sky130) ngspice solves each point from its initial junction voltages rather than from the point before. One level of the 250 pA curve at typical, 426 points, took 22016 Newton iterations (``rusage``), 52 a point, and about as many with steps of 0.1 uV (43 a point), with the sweep's iteration limit at 10, 25 or 50 (ngspice raises it to 100), with abstol 1e-10, vntol 1e-4 or reltol 1e-2, and with gmin 1e-12. The gmin stepping that the logs show is the fallback at a few of those points, not the cause. Without the HSPICE-compatible behaviour the sweep continues from the point before and took 6 iterations a point, 27 times less CPU. That behaviour also evaluates the kit's models differently: single operating points at slow_cold gave an output current 13, 5.5 and 26 pA apart from the one under ``hsa`` at three values of vm, and a whole level differed by up to 45 pA with both run at reltol 1e-6, where the two agreed within 0.23 pA at typical. The benches keep ``hsa``, so every figure comes from the models as signoff evaluates them.
+
+The sweeps now take every second point of the model's 4 mV grid, and each point between comes from the cubic through its two neighbours with their slopes (``midpoints()`` in ``benches/model.py``, exact for a quadratic). On every curve of that run at the three corners, rebuilt from its points at 8 mV, the filled points lay within 0.94, 1.24 and 1.49 pA of the swept ones at typical, slow_cold and fast_hot, against 7.8 to 26 pA for a straight line between them, which by the square of the step puts the model's own straight line on the 4 mV grid near 2 to 6 pA. The auto-zero level vaz comes from a sweep of vo1 at 10 mV and then at 0.5 mV within 10 mV of the crossing, in place of 1400 points at 1 mV.
+
+The step and comparator transients took a step of at most 0.1 and 0.2 us, their print steps, since ngspice limits the step to the print step when no maximum is given. Both now run with a maximum step of 0.5 us and the same print step. On copies of the typical decks the step bench took 130 s against 565 s and the comparator bench 141 s against 381 s. The per-clock tables moved by at most 0.018 mV and their means by 0.001 mV, the comparator's trips by up to 22 ns (under 0.4% of a clock), and tau_gm from 0.903 to 0.867 us, since the lag is read from the charge over the first clocks of each phase and the print points between solver points are straight lines. With a maximum step of 1 us tau_gm fell to 0.753 us and the trips moved by 104 ns, so 0.5 us was kept.
+
+The model's ramp of 16000 conversions ran in one Icarus process for about 9 minutes at each corner. It now runs in eight pieces side by side, each on a slot. Each piece after the first starts with enable and the three currents before it on the ramp, whose codes are dropped, and piece k draws its noise from seed 1 + k. The noise then falls differently from one run, so the DNL is another sample of the same measure.
+
+``signoff sim signoff/logmap.toml model --corner slow_cold`` on the present tree, 2026-12-24 with no other run beside it, took 9.8 minutes and 3100 CPU seconds of ngspice. In that run of commit 3ed23f7 the bench took 7432 CPU seconds of ngspice at slow_cold, and about 30 minutes at slow_cold under the planted ladder fault, 20 of them before the model's runs. It read vaz 0.593778 V against 0.593779 V, model_inl 1.019 LSB against 1.079, model_dnl 0.192 LSB against 0.251, agreement 1 LSB as before, and no look-up outside the table. signoff runs a planted fault's bench at one corner after another, so the model bench would add its time to the sign-off three times over; the planted ladder fault is now judged by the fit of the transistor codes at typical (Sign-off past its time limit).

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -202,7 +203,7 @@ class ReadCurve(unittest.TestCase):
         vaz, vdd = 0.53, 1.8
         with tempfile.TemporaryDirectory() as folder:
             for index, swing in enumerate(model.swing_levels(vaz, vdd)):
-                vm = numpy.arange(0.2, 0.8, 0.004)
+                vm = numpy.arange(0.2, 0.8, model.SWEEP_STEP)
                 current = 2e-7 * (0.55 - vm)
                 rows = numpy.column_stack([vm, vm, numpy.full_like(vm, vaz + swing), current])
                 numpy.savetxt(Path(folder) / f"curve_{index}.txt", rows, header="v-sweep v(vm) v(vo1) i(vvo1)",
@@ -214,11 +215,15 @@ class ReadCurve(unittest.TestCase):
         # u = vp - vm against their auto-zero levels: vm = 0.55 is u = 0.02 + 0.53 - 0.55 = 0
         self.assertAlmostEqual(float(numpy.interp(0.0, u, current)), 0.0, delta=1e-12)
         self.assertGreater(current[-1], 0)
+        # the table is on the model's grid, the sweep's points with one between each two
+        self.assertEqual(len(u), 2 * len(numpy.arange(0.2, 0.8, model.SWEEP_STEP)) - 1)
+        self.assertLess(numpy.ptp(numpy.diff(u)), 1e-9)
+        self.assertAlmostEqual(float(numpy.mean(numpy.diff(u))), model.CURVE_STEP, places=9)
 
     def write_levels(self, folder, indices, vaz=0.53, vdd=1.8):
         levels = model.swing_levels(vaz, vdd)
         for index in indices:
-            vm = numpy.arange(0.2, 0.8, 0.004)
+            vm = numpy.arange(0.2, 0.8, model.SWEEP_STEP)
             rows = numpy.column_stack([vm, vm, numpy.full_like(vm, vaz + levels[index]), (index + 1) * 1e-9 * (0.55 - vm)])
             numpy.savetxt(Path(folder) / f"curve_{index}.txt", rows, header="v-sweep v(vm) v(vo1) i(vvo1)", comments="")
 
@@ -293,7 +298,46 @@ class InputRange(unittest.TestCase):
             setting = {"vdd": 1.8, "vddd": 1.8, "header": header, "netlist": Path(folder) / "cells.spice",
                        "temp": 27.0, "folder": Path(folder)}
             deck = model.curve_deck(setting, 0.53, 1e-9)
-        self.assertIn("$common - (-1.120000)", deck)
+        # vm from vaz + common - (vaz + 0.05) up by the extent, so u from vaz + 0.05 down
+        extent = float(re.search(r"let high = low \+ (\S+)", deck).group(1)) - model.SWEEP_STEP / 2
+        self.assertIn("$common - (0.580000)", deck)
+        self.assertIn(f"dc vvm $&low $&high {model.SWEEP_STEP:g}", deck)
+        lowest = 0.58 - extent
+        self.assertLessEqual(lowest, model.u_low(0.53, 1.8) + 1e-9)
+        self.assertGreater(lowest, model.u_low(0.53, 1.8) - model.SWEEP_STEP)
+        self.assertAlmostEqual(extent / model.SWEEP_STEP, round(extent / model.SWEEP_STEP), places=6)
+
+
+class Midpoints(unittest.TestCase):
+    def test_quadratic_is_exact(self):
+        u = -0.3 + model.SWEEP_STEP * numpy.arange(40)
+        current = 1e-8 + 2e-7 * u - 3e-7 * u ** 2
+        table_u, table_current = model.midpoints(u, current)
+        self.assertEqual(len(table_u), 79)
+        self.assertTrue(numpy.allclose(numpy.diff(table_u), model.CURVE_STEP, rtol=0, atol=1e-12))
+        self.assertTrue(numpy.array_equal(table_current[0::2], current))
+        exact = 1e-8 + 2e-7 * table_u - 3e-7 * table_u ** 2
+        self.assertLess(numpy.max(numpy.abs(table_current - exact)), 1e-20)
+
+    def test_bend_is_not_drawn_straight(self):
+        # tanh on the sweep's grid: the cubic midpoint is ten times nearer than a straight line's
+        u = -0.2 + model.SWEEP_STEP * numpy.arange(51)
+        table_u, table_current = model.midpoints(u, 6e-8 * numpy.tanh(u / 0.07))
+        exact = 6e-8 * numpy.tanh(table_u / 0.07)
+        straight = numpy.interp(table_u, u, 6e-8 * numpy.tanh(u / 0.07))
+        cubic_error = numpy.max(numpy.abs(table_current - exact)[2:-2])
+        self.assertLess(cubic_error * 10, numpy.max(numpy.abs(straight - exact)))
+
+    def test_off_grid_sweep_is_refused(self):
+        u = -0.3 + model.CURVE_STEP * numpy.arange(40)
+        with self.assertRaises(model.ModelError):
+            model.midpoints(u, u)
+        uneven = -0.3 + model.SWEEP_STEP * numpy.arange(40)
+        uneven[20:] += 0.001
+        with self.assertRaises(model.ModelError):
+            model.midpoints(uneven, uneven)
+        with self.assertRaises(model.ModelError):
+            model.midpoints(uneven[:2], uneven[:2])
 
 
 class SwingLevels(unittest.TestCase):
@@ -433,6 +477,22 @@ class Ramp(unittest.TestCase):
         self.assertEqual(down, up[::-1])
         steps = numpy.diff(numpy.log(up))
         self.assertLess(numpy.ptp(steps), 1e-9)
+
+    def test_pieces_join(self):
+        points = model.ramp(101)
+        pieces = model.ramp_pieces(points, pieces=8, lead_in=3)
+        self.assertEqual(len(pieces), 8)
+        self.assertEqual(pieces[0][1], 0)
+        self.assertTrue(all(lead == 3 for _, lead in pieces[1:]))
+        joined = [point for part, lead in pieces for point in part[lead:]]
+        self.assertEqual(joined, points)
+        # each piece after the first leads in with the currents just before it
+        start = len(pieces[0][0])
+        self.assertEqual(pieces[1][0][:3], points[start - 3:start])
+
+    def test_too_many_pieces_are_refused(self):
+        with self.assertRaises(model.ModelError):
+            model.ramp_pieces(model.ramp(10), pieces=8, lead_in=3)
 
 
 @unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH")
