@@ -55,10 +55,12 @@ SWEEP_STEP = 2 * CURVE_STEP
 # vaz from a coarse sweep of vo1, then a fine one around its zero crossing
 VAZ_COARSE = 10e-3
 VAZ_FINE = 0.5e-3
-# transient steps: the print step, and the largest step the solver may take between switch edges
+# transient print steps. ngspice's largest step is the print step unless given: the step bench
+# keeps that, since at fast_hot a largest step of 0.5 us moved its first-half table by 0.96 mV,
+# and the comparator bench, whose trips moved by 30 ns at most, takes COMPARATOR_MAX_STEP.
 STEPS_PRINT = 0.1e-6
 COMPARATOR_PRINT = 0.2e-6
-MAX_STEP = 0.5e-6
+COMPARATOR_MAX_STEP = 0.5e-6
 CURVE_PARTS = 3
 U_LOW = -0.35
 # below vo1's top level by this much, so that auto-zero from any vo1 in the table stays in it
@@ -371,7 +373,7 @@ def steps_deck(setting, vaz, current):
     vp = "xcore." + converter.core_net(setting["netlist"], "xcore.vp").split(".", 1)[1]
     stop = frame_step(STEP_FRAMES, 0)
     lines += [f"Vvo1 vo1_source 0 {vaz:.6f}", "Vvm vm_source 0 0", ".control",
-              f"save v(vm) v({vp}) v(iref) v(iin) i(vvo1)", f"tran {STEPS_PRINT:g} {stop:.9g} 0 {MAX_STEP:g}", f"linearize v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
+              f"save v(vm) v({vp}) v(iref) v(iin) i(vvo1)", f"tran {STEPS_PRINT:g} {stop:.9g}", f"linearize v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
               "set wr_singlescale", "set wr_vecnames", f"wrdata steps.txt v(vm) v({vp}) v(iref) v(iin) i(vvo1)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -395,7 +397,7 @@ def comparator_deck(setting, vaz, slopes):
         points += [(start, vaz), (peak, top), (end, top - slope * (end - peak)), (end + 2e-6, vaz)]
     wave = " ".join(f"{time:.9g} {volts:.6f}" for time, volts in points)
     lines += [f"Vvo1 vo1_source 0 pwl({wave})", "Vvm vm_source 0 0", ".control", "save v(cmp_n) v(vo1)",
-              f"tran {COMPARATOR_PRINT:g} {frame_step(len(slopes), 0):.9g} 0 {MAX_STEP:g}"]
+              f"tran {COMPARATOR_PRINT:g} {frame_step(len(slopes), 0):.9g} 0 {COMPARATOR_MAX_STEP:g}"]
     for frame in range(len(slopes)):
         lines.append(f"meas tran trip_{frame} when v(cmp_n)={vddd / 2:g} fall=1 from={frame_step(frame, 2 * HALF):.9g}")
     lines += [".endc", ".end"]

@@ -36,8 +36,8 @@ Every point of a ``dc`` sweep is a full operating point. Under the kit's HSPICE-
 
 The sweeps now take every second point of the model's 4 mV grid, and each point between comes from the cubic through its two neighbours with their slopes (``midpoints()`` in ``benches/model.py``, exact for a quadratic). On every curve of that run at the three corners, rebuilt from its points at 8 mV, the filled points lay within 0.94, 1.24 and 1.49 pA of the swept ones at typical, slow_cold and fast_hot, against 7.8 to 26 pA for a straight line between them, which by the square of the step puts the model's own straight line on the 4 mV grid near 2 to 6 pA. The auto-zero level vaz comes from a sweep of vo1 at 10 mV and then at 0.5 mV within 10 mV of the crossing, in place of 1400 points at 1 mV.
 
-The step and comparator transients took a step of at most 0.1 and 0.2 us, their print steps, since ngspice limits the step to the print step when no maximum is given. Both now run with a maximum step of 0.5 us and the same print step. On copies of the typical decks the step bench took 130 s against 565 s and the comparator bench 141 s against 381 s. The per-clock tables moved by at most 0.018 mV and their means by 0.001 mV, the comparator's trips by up to 22 ns (under 0.4% of a clock), and tau_gm from 0.903 to 0.867 us, since the lag is read from the charge over the first clocks of each phase and the print points between solver points are straight lines. With a maximum step of 1 us tau_gm fell to 0.753 us and the trips moved by 104 ns, so 0.5 us was kept.
+The step and comparator transients took a step of at most 0.1 and 0.2 us, their print steps, since ngspice limits the step to the print step when no maximum is given. On copies of the typical decks with a largest step of 0.5 us the step bench took 130 s against 565 s and the comparator bench 141 s against 381 s. At typical the step bench's per-clock tables moved by at most 0.018 mV and their means by 0.001 mV, and tau_gm from 0.903 to 0.867 us, since the lag is read from the charge over the first clocks of each phase and the print points between solver points are straight lines; with 1 us tau_gm fell to 0.753 us. At fast_hot, though, the CI run of commit 7f4bfd3 (a clean clone on this machine, 2026-12-25) read the model's code at 350 pA 2 LSB below the transistors' (8 against 10), so model_agreement missed. The step decks of that run, rerun with the 0.1 us step, gave a first-half table 0.96 mV higher on average and 1.85 mV higher in its first clock, and with those tables in place of the 0.5 us ones, all else of that run unchanged, the model read 9, 66, 124, 181 and 238 against the transistors' 10, 67, 124, 181 and 237. The comparator deck rerun with its 0.2 us step moved the trip delays by 6 to 30 ns and no code. The step bench therefore keeps the print step as its largest step, and the comparator bench runs with a largest step of 0.5 us (trips within 30 ns at typical and fast_hot, under 0.5% of a clock).
 
 The model's ramp of 16000 conversions ran in one Icarus process for about 9 minutes at each corner. It now runs in eight pieces side by side, each on a slot. Each piece after the first starts with enable and the three currents before it on the ramp, whose codes are dropped, and piece k draws its noise from seed 1 + k. The noise then falls differently from one run, so the DNL is another sample of the same measure.
 
-``signoff sim signoff/logmap.toml model --corner slow_cold`` on the present tree, 2026-12-24 with no other run beside it, took 9.8 minutes and 3100 CPU seconds of ngspice. In that run of commit 3ed23f7 the bench took 7432 CPU seconds of ngspice at slow_cold, and about 30 minutes at slow_cold under the planted ladder fault, 20 of them before the model's runs. It read vaz 0.593778 V against 0.593779 V, model_inl 1.019 LSB against 1.079, model_dnl 0.192 LSB against 0.251, agreement 1 LSB as before, and no look-up outside the table. signoff runs a planted fault's bench at one corner after another, so the model bench would add its time to the sign-off three times over; the planted ladder fault is now judged by the fit of the transistor codes at typical (Sign-off past its time limit).
+``signoff sim signoff/logmap.toml model --corner slow_cold`` with the step bench at a largest step of 0.5 us, 2026-12-24 with no other run beside it, took 9.8 minutes and 3100 CPU seconds of ngspice. In that run of commit 3ed23f7 the bench took 7432 CPU seconds of ngspice at slow_cold, and about 30 minutes at slow_cold under the planted ladder fault, 20 of them before the model's runs. It read vaz 0.593778 V against 0.593779 V, model_inl 1.019 LSB against 1.079, model_dnl 0.192 LSB against 0.251, agreement 1 LSB as before, and no look-up outside the table. signoff runs a planted fault's bench at one corner after another, so the model bench would add its time to the sign-off three times over; the planted ladder fault is now judged by the fit of the transistor codes at typical (Sign-off past its time limit).
