@@ -151,20 +151,20 @@ CI (`.ci/run`) installs what is missing, builds everything from source and runs 
 
 | Run | Time |
 |---|---|
-| CI wall time, 8 cores (`.ci/run` on a clean clone of 79bdb00, empty HOME, 2026-12-24, with a transistor sweep beside it under `nice -n 19` for its first half) | 4067 s, SIGNOFF PASS for both configurations |
-| of which the converter's spec rows | 1674 s |
-| of which the planted faults, all five side by side | 2310 s |
+| CI wall time, 8 cores (`.ci/run` on a clean clone of a501385, empty HOME, 2026-12-25, on a machine whose cores are about half as fast as the one of the earlier runs) | 2986 s, SIGNOFF PASS for both configurations |
+| of which the converter's spec rows | 2321 s |
+| of which the planted faults, all five side by side | 500 s |
 
-CI misses its 30-minute aim by 38 minutes. The planted ladder fault takes most of the fault time: signoff runs each fault with one job, so its model bench runs slow_cold, typical and fast_hot one after another (18, 10 and 11 minutes), while the planted comparator fault took 5 minutes and the three sequencer faults seconds. The model bench's own time is mostly its DC sweeps of the transconductor's curve, which fall back on gmin stepping at many points, above all at slow_cold (`doc/transient_cost.rst`). CPU minutes of each bench's ngspice runs in that CI run (`find build/signoff/logmap/spec/BENCH -name cpu_seconds`, summed):
+CI misses its 30-minute aim by 20 minutes on this machine. The spec rows take most of it. The planted comparator fault took 500 s, the planted ladder fault 185 s (the convert bench at typical, which holds the codes' fit), and the three sequencer faults seconds. The model bench's block benches take every second point of the transconductor's curve, whose points are each a full operating point under the kit's HSPICE-compatible behaviour (`doc/transient_cost.rst`, `doc/failure_signoff_time.rst`). CPU minutes of each bench's ngspice runs in that CI run (`find build/signoff/logmap/spec/BENCH -name cpu_seconds`, summed):
 
 | Bench | ngspice runs | CPU minutes |
 |---|---|---|
-| convert | 15 | 11.0 |
-| fullscale | 15 | 5.5 |
-| tempco | 6 | 3.2 |
-| biasing | 3 | 4.2 |
-| power | 1 | 4.2 |
-| model (3 transistor transients, and the DC, AC, noise and block transients of its parameters) | 81 | 123.1 |
+| convert | 15 | 28.0 |
+| fullscale | 15 | 12.5 |
+| tempco | 6 | 8.0 |
+| biasing | 3 | 10.1 |
+| power | 1 | 10.7 |
+| model (3 transistor transients, and the DC, AC, noise and block transients of its parameters) | 81 | 136.5 |
 
 The convert bench's 15 transients took 67.9 CPU minutes in the CI run of commit 56a053e, before the clock became an event-driven node; side by side on the same load the event-driven clock takes 3.8 times less CPU with every code unchanged (`doc/transient_cost.rst`). The plain decks (offset, loops, noise, powerdown, comparator) and the logic benches record no CPU time.
 
