@@ -1,6 +1,7 @@
 """model bench: the converter's parameters from block benches at the corner, the real-number
 model over a ramp of input current, and its first codes against the transistor converter's."""
 
+import contextlib
 import math
 import os
 import re
@@ -774,10 +775,7 @@ def simulate(vvp, parameter_file, currents, record, first=False, seed=SEED, sequ
         expected = sum(kind != "step" for kind, _, _ in sequence)
     command = ["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+seed={seed}",
                f"+currents={listing}", f"+record={record}"] + mode
-    if slot:
-        with converter.Slot():
-            done = subprocess.run(command, capture_output=True, text=True)
-    else:
+    with converter.Slot() if slot else contextlib.nullcontext():
         done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (record.with_suffix(".log")).write_text(output)
