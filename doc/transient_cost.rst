@@ -30,7 +30,7 @@ Supply averages take steps far shorter than a clock. With the event-driven clock
 Model bench
 -----------
 
-The model bench's DC sweeps of the transconductor's curve took most of its CPU time: about 150 s a deck at typical and fast_hot and 250 to 610 s at slow_cold, against 190 s for each of its two step transients (``cpu_seconds`` of the CI run of commit e5dbd50). Its block benches are plain ngspice runs, so their cost was measured on copies of the decks that ``.ci/run`` wrote on a clean clone of commit 3ed23f7 on this machine, run by hand with ngspice 45 on this machine on 2026-12-24 beside other runs.
+The model bench's DC sweeps of the transconductor's curve took most of its CPU time: about 150 s a deck at typical and fast_hot and 250 to 610 s at slow_cold, against 190 s for each of its two step transients (``cpu_seconds`` of the CI run of commit e5dbd50). Its block benches are plain ngspice runs, so their cost was measured on copies of the decks, on the extracted cells, that ``.ci/run`` wrote on a clean clone of commit 3ed23f7 on this machine, run by hand with ngspice 45 on this machine on 2026-12-24 beside other runs.
 
 Every point of a ``dc`` sweep is a full operating point. Under the kit's HSPICE-compatible behaviour (``ngbehavior=hsa``, which signoff also sets for sky130) ngspice solves each point from its initial junction voltages rather than from the point before. One level of the 250 pA curve at typical, 426 points, took 22016 Newton iterations (``rusage``), 52 a point, and about as many with steps of 0.1 uV (43 a point), with the sweep's iteration limit at 10, 25 or 50 (ngspice raises it to 100), with abstol 1e-10, vntol 1e-4 or reltol 1e-2, and with gmin 1e-12. The gmin stepping that the logs show is the fallback at a few of those points, not the cause. Without the HSPICE-compatible behaviour the sweep continues from the point before and took 6 iterations a point, 27 times less CPU. That behaviour also evaluates the kit's models differently: single operating points at slow_cold gave an output current 13, 5.5 and 26 pA apart from the one under ``hsa`` at three values of vm, and a whole level differed by up to 45 pA with both run at reltol 1e-6, where the two agreed within 0.23 pA at typical. The benches keep ``hsa``, so every figure comes from the models as signoff evaluates them.
 
