@@ -151,20 +151,20 @@ CI (`.ci/run`) installs what is missing, builds everything from source and runs 
 
 | Run | Time |
 |---|---|
-| CI wall time, 8 cores (`.ci/run` on a clean clone of a501385, empty HOME, 2026-12-25, on a machine whose cores are about half as fast as the one of the earlier runs) | 2986 s, SIGNOFF PASS for both configurations |
-| of which the converter's spec rows | 2321 s |
-| of which the planted faults, all five side by side | 500 s |
+| CI wall time, 8 cores (`CI=true bash .ci/run` on a clean clone of 67ab8c5, empty HOME, 2026-12-25, on a machine whose cores are about half as fast as the one of the earlier runs; `make` then exited 0 in the same clone) | 3328 s, SIGNOFF PASS for both configurations |
+| of which the converter's spec rows | 2731 s |
+| of which the planted faults, all five side by side | 425 s |
 
-CI misses its 30-minute aim by 20 minutes on this machine. The spec rows take most of it. The planted comparator fault took 500 s, the planted ladder fault 185 s (the convert bench at typical, which holds the codes' fit), and the three sequencer faults seconds. The model bench's block benches take every second point of the transconductor's curve, whose points are each a full operating point under the kit's HSPICE-compatible behaviour (`doc/transient_cost.rst`, `doc/failure_signoff_time.rst`). CPU minutes of each bench's ngspice runs in that CI run (`find build/signoff/logmap/spec/BENCH -name cpu_seconds`, summed):
+CI misses its 30-minute aim by 26 minutes on this machine. The spec rows take most of it. The planted comparator fault took 424 s, the planted ladder fault 136 s (the convert bench at typical, which holds the codes' fit), and the three sequencer faults seconds. The model bench's block benches take every second point of the transconductor's curve, whose points are each a full operating point under the kit's HSPICE-compatible behaviour (`doc/transient_cost.rst`, `doc/failure_signoff_time.rst`). CPU minutes of each bench's ngspice runs in that CI run (`find build/signoff/logmap/spec/BENCH -name cpu_seconds`, summed):
 
 | Bench | ngspice runs | CPU minutes |
 |---|---|---|
-| convert | 15 | 28.0 |
-| fullscale | 15 | 12.5 |
-| tempco | 6 | 8.0 |
-| biasing | 3 | 10.1 |
-| power | 1 | 10.7 |
-| model (3 transistor transients, and the DC, AC, noise and block transients of its parameters) | 81 | 136.5 |
+| convert | 15 | 34.7 |
+| fullscale | 15 | 14.1 |
+| tempco | 6 | 9.6 |
+| biasing | 3 | 11.7 |
+| power | 1 | 12.6 |
+| model (3 transistor transients, and the DC, AC, noise and block transients of its parameters) | 81 | 160.3 |
 
 The convert bench's 15 transients took 67.9 CPU minutes in the CI run of commit 56a053e, before the clock became an event-driven node; side by side on the same load the event-driven clock takes 3.8 times less CPU with every code unchanged (`doc/transient_cost.rst`). The plain decks (offset, loops, noise, powerdown, comparator) and the logic benches record no CPU time.
 
